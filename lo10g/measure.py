@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------------------
+# measure.py  Figures from the benches' waveform and sweep files
+# ------------------------------------------------------------------------------
+"""Run as `python3 -m lo10g.measure tuning|chain` in the bench's run folder
+($SIGNOFF_DIR); prints `name = number` lines and exits non-zero on bad input."""
+import math
+import os
+import sys
+from pathlib import Path
+
+BAND_LOW_HZ  = 9.6e9
+BAND_HIGH_HZ = 10.4e9
+VCTRL_LOW    = 0.3
+VCTRL_HOLD   = 0.6
+VCTRL_HIGH   = 0.9
+CHAIN_RATIO  = 32
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- files
+def read_columns(path, count):
+    """Rows of `count` numbers from a whitespace table; anything else is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != count:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    return rows
+
+
+def read_wrdata(path, signals):
+    """Time and signal columns of an ngspice wrdata file of `signals` vectors."""
+    rows = read_columns(path, 2 * signals)
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [[row[2 * index + 1] for row in rows] for index in range(signals)]
+
+
+# ---------------------------------------------------------------- waveforms
+def crossings(time, value, level=0.0, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1] - level, value[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def frequency(edges):
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges are too few for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def divide_ratio(tank_edges, divided_edges):
+    """Tank frequency over divided frequency, both taken between the first and
+    last divided edge so that both count the same window."""
+    if len(divided_edges) < 2:
+        raise MeasureError(f"{len(divided_edges)} divided edges are too few")
+    start, stop = divided_edges[0], divided_edges[-1]
+    inside = [edge for edge in tank_edges if start <= edge <= stop]
+    return frequency(inside) / frequency(divided_edges)
+
+
+def cycle_amplitudes(time, value, edges):
+    """Peak-to-peak value of each cycle between consecutive rising edges."""
+    cycles, index = [], 0
+    for start, stop in zip(edges, edges[1:]):
+        while index < len(time) and time[index] < start:
+            index += 1
+        low = high = None
+        scan = index
+        while scan < len(time) and time[scan] <= stop:
+            low = value[scan] if low is None else min(low, value[scan])
+            high = value[scan] if high is None else max(high, value[scan])
+            scan += 1
+        if low is not None:
+            cycles.append(((start + stop) / 2, high - low))
+    return cycles
+
+
+def settle_time(cycles, final, share=0.9):
+    """Time after which every cycle stays at or above share of final."""
+    if final <= 0:
+        raise MeasureError("final amplitude is not positive")
+    below = [when for when, amplitude in cycles if amplitude < share * final]
+    if not cycles or cycles[-1][1] < share * final:
+        raise MeasureError("amplitude never settles at the final level")
+    return below[-1] if below else cycles[0][0]
+
+
+def mean_amplitude(cycles, start, stop):
+    inside = [amplitude for when, amplitude in cycles if start <= when <= stop]
+    if not inside:
+        raise MeasureError(f"no cycle between {start:g} and {stop:g} s")
+    return sum(inside) / len(inside)
+
+
+# ---------------------------------------------------------------- tuning
+def band_ranges(points):
+    """{code: (low_hz, high_hz)} over the Vctrl ends, from {(code, vctrl): hz}."""
+    ranges = {}
+    for code in sorted({code for code, _ in points}):
+        try:
+            ends = points[(code, VCTRL_LOW)], points[(code, VCTRL_HIGH)]
+        except KeyError:
+            raise MeasureError(f"code {code} lacks a Vctrl end point") from None
+        ranges[code] = (min(ends), max(ends))
+    return ranges
+
+
+def coverage_margin(ranges, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """Least margin of the covered span's two ends and of each overlap of
+    neighbouring codes whose junction lies inside low..high; negative is a gap."""
+    margins = [max(top for _, top in ranges.values()) - high,
+               low - min(bottom for bottom, _ in ranges.values())]
+    codes = sorted(ranges)
+    for code, following in zip(codes, codes[1:]):
+        (bottom_a, top_a), (bottom_b, top_b) = ranges[code], ranges[following]
+        upper, lower = (bottom_a, top_b) if bottom_a >= bottom_b else (bottom_b, top_a)
+        junction = (upper + lower) / 2
+        if low <= junction <= high:
+            margins.append(lower - upper)
+    return min(margins)
+
+
+def tuning_figures(points):
+    ranges = band_ranges(points)
+    codes = sorted(ranges)
+    figures = {"coverage_margin_mhz": coverage_margin(ranges) / 1e6}
+    above, below, spans = [], [], []
+    for code in codes:
+        hold = points.get((code, VCTRL_HOLD))
+        if hold is None:
+            raise MeasureError(f"code {code} lacks the hold point")
+        bottom, top = ranges[code]
+        above.append(100 * (top - hold) / hold)
+        below.append(100 * (hold - bottom) / hold)
+        spans.append(100 * (top - bottom) / hold)
+        figures[f"room_above_pct_{code}"] = above[-1]
+        figures[f"room_below_pct_{code}"] = below[-1]
+    figures["room_above_pct"] = min(above)
+    figures["room_below_pct"] = min(below)
+    figures["band_tuning_pct"] = min(spans)
+    steps = [100 * abs(points[(a, VCTRL_HOLD)] - points[(b, VCTRL_HOLD)]) / points[(a, VCTRL_HOLD)]
+             for a, b in zip(codes, codes[1:])]
+    if steps:
+        figures["band_step_pct"] = max(steps)
+    return figures
+
+
+def tuning_main(folder):
+    rows = read_columns(Path(folder) / "tuning.txt", 3)
+    points = {}
+    for code, vctrl, hertz in rows:
+        if hertz <= 0 or code != int(code):
+            raise MeasureError(f"bad tuning point: {code:g} {vctrl:g} {hertz:g}")
+        points[(int(code), round(vctrl, 3))] = hertz
+    return tuning_figures(points)
+
+
+# ---------------------------------------------------------------- chain
+def chain_figures(time, tank, divided, enable, vdd):
+    """Wake, divide ratio and amplitude drift of the whole-circuit run."""
+    enable_edges = crossings(time, enable, vdd / 2)
+    if not enable_edges:
+        raise MeasureError("en never rises")
+    tank_edges = crossings(time, tank, 0.0)
+    divided_edges = crossings(time, divided, vdd / 2)
+    if len(tank_edges) < 10:
+        raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
+    end = time[-1]
+    cycles = cycle_amplitudes(time, tank, tank_edges)
+    final = mean_amplitude(cycles, end - 20e-9, end)
+    earlier = mean_amplitude(cycles, end - 50e-9, end - 40e-9)
+    settled = [edge for edge in divided_edges if edge >= end - 100e-9]
+    return {
+        "wake_ns": (settle_time(cycles, final) - enable_edges[0]) * 1e9,
+        "divide_ratio": divide_ratio(tank_edges, settled),
+        "tank_ghz": frequency([edge for edge in tank_edges if edge >= settled[0]]) / 1e9,
+        "div_clk_mhz": frequency(settled) / 1e6,
+        "first_divided_edge_ns": (divided_edges[0] - enable_edges[0]) * 1e9,
+        "final_vpp_diff_mv": final * 1e3,
+        "amplitude_drift_pct": 100 * (final - earlier) / final,
+    }
+
+
+def chain_main(folder):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    time, (tank, divided, enable) = read_wrdata(Path(folder) / "chain.txt", 3)
+    return chain_figures(time, tank, divided, enable, vdd)
+
+
+# ---------------------------------------------------------------- command
+def main(argv):
+    commands = {"tuning": tuning_main, "chain": chain_main}
+    if len(argv) != 2 or argv[1] not in commands:
+        sys.exit("usage: python3 -m lo10g.measure tuning|chain")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = commands[argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"measure {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

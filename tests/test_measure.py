@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the bench measurements
+# ------------------------------------------------------------------------------
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lo10g import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def sampled(function, stop, step):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    return time, [function(t) for t in time]
+
+
+# ---------------------------------------------------------------- edges and frequency
+def test_frequency_of_a_sine():
+    time, value = sampled(lambda t: math.sin(2 * math.pi * 10e9 * t + 0.3), 5e-9, 1e-12)
+    assert measure.frequency(measure.crossings(time, value)) == pytest.approx(10e9, rel=1e-4)
+
+
+def test_rising_and_falling_edges_differ():
+    # 25% duty square wave of 1 ns period: rising at 0.1 ns, falling at 0.35 ns
+    time, value = sampled(lambda t: 1.0 if ((t - 0.1e-9) % 1e-9) < 0.25e-9 else 0.0, 3e-9, 1e-12)
+    rising = measure.crossings(time, value, 0.5, rising=True)
+    falling = measure.crossings(time, value, 0.5, rising=False)
+    assert rising[0] == pytest.approx(0.1e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(0.35e-9, abs=2e-12)
+
+
+def test_divide_ratio_catches_a_factor_of_two():
+    tank = [index / 10e9 for index in range(2000)]
+    assert measure.divide_ratio(tank, [index * 32 / 10e9 for index in range(50)]) == pytest.approx(32, rel=1e-6)
+    assert measure.divide_ratio(tank, [index * 16 / 10e9 for index in range(100)]) == pytest.approx(16, rel=1e-6)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.divide_ratio([index / 10e9 for index in range(100)], [0.0])
+
+
+# ---------------------------------------------------------------- amplitude and wake
+def growing_tank(tau, delay):
+    def value(t):
+        envelope = 0.0 if t < delay else 1.0 - math.exp(-(t - delay) / tau)
+        return 0.25 * envelope * math.sin(2 * math.pi * 10e9 * t) + 1e-6 * math.sin(2 * math.pi * 10e9 * t)
+    return value
+
+
+def test_wake_of_a_known_envelope():
+    tau, delay = 10e-9, 20e-9
+    time, tank = sampled(growing_tank(tau, delay), 300e-9, 2e-12)
+    divided = [1.2 if (t % 3.2e-9) < 1.6e-9 else 0.0 for t in time]
+    enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
+    figures = measure.chain_figures(time, tank, divided, enable, 1.2)
+    expected = (delay + tau * math.log(10) - 5e-9) * 1e9
+    assert figures["wake_ns"] == pytest.approx(expected, abs=0.3)
+    assert figures["final_vpp_diff_mv"] == pytest.approx(500, rel=0.01)
+    assert figures["divide_ratio"] == pytest.approx(32, rel=1e-3)
+
+
+def test_settle_time_takes_the_last_dip():
+    cycles = [(1.0, 0.2), (2.0, 0.95), (3.0, 0.5), (4.0, 1.0), (5.0, 1.0)]
+    assert measure.settle_time(cycles, 1.0) == 3.0
+    cycles = [(1.0, 0.5), (2.0, 0.95), (3.0, 0.2), (4.0, 1.0), (5.0, 1.0)]
+    assert measure.settle_time(cycles, 1.0) == 3.0
+
+
+def test_dead_oscillator_fails():
+    time, tank = sampled(lambda t: 1e-3 * math.sin(2 * math.pi * 10e9 * t) if t < 1e-9 else 0.0, 300e-9, 2e-12)
+    divided = [0.0 for _ in time]
+    enable = [1.2 for _ in time]
+    enable[0] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.chain_figures(time, tank, divided, enable, 1.2)
+
+
+# ---------------------------------------------------------------- tuning coverage
+def sweep(tops):
+    """Bands of 6% tuning below each top frequency, hold in the middle."""
+    points = {}
+    for code, top in enumerate(tops):
+        points[(code, 0.3)] = top
+        points[(code, 0.6)] = top * 0.97
+        points[(code, 0.9)] = top * 0.94
+    return points
+
+
+def test_coverage_margin_of_known_bands():
+    ranges = {0: (10.2e9, 10.6e9), 1: (9.9e9, 10.3e9), 2: (9.5e9, 10.0e9)}
+    # ends 200 and 100 MHz, overlaps 100 and 100 MHz
+    assert measure.coverage_margin(ranges) == pytest.approx(100e6)
+    ranges = {0: (10.2e9, 10.45e9), 1: (9.9e9, 10.3e9), 2: (9.5e9, 10.0e9)}
+    assert measure.coverage_margin(ranges) == pytest.approx(50e6)
+    ranges = {0: (10.2e9, 10.6e9), 1: (9.9e9, 10.3e9), 2: (9.58e9, 10.0e9)}
+    assert measure.coverage_margin(ranges) == pytest.approx(20e6)
+
+
+def test_coverage_gap_is_negative_in_either_order():
+    gap = {0: (10.2e9, 10.6e9), 1: (9.5e9, 10.1e9)}
+    assert measure.coverage_margin(gap) == pytest.approx(-100e6)
+    swapped = {0: (9.5e9, 10.1e9), 1: (10.2e9, 10.6e9)}
+    assert measure.coverage_margin(swapped) == pytest.approx(-100e6)
+
+
+def test_tuning_figures_pick_the_worst_step_in_both_orders():
+    small_then_large = sweep([10.8e9, 10.7e9, 10.4e9])
+    large_then_small = sweep([10.8e9, 10.5e9, 10.4e9])
+    assert measure.tuning_figures(small_then_large)["band_step_pct"] == pytest.approx(100 * 0.3 / 10.7, rel=1e-6)
+    assert measure.tuning_figures(large_then_small)["band_step_pct"] == pytest.approx(100 * 0.3 / 10.8, rel=1e-6)
+    figures = measure.tuning_figures(sweep([10.8e9]))
+    assert figures["room_above_pct"] == pytest.approx(100 * 0.03 / 0.97)
+    assert figures["room_below_pct"] == pytest.approx(100 * 0.03 / 0.97)
+
+
+def test_missing_end_point_fails():
+    points = sweep([10.8e9])
+    del points[(0, 0.9)]
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_figures(points)
+
+
+# ---------------------------------------------------------------- files and command
+def test_garbled_files_fail(tmp_path):
+    (tmp_path / "tuning.txt").write_text("0 0.3 1.0e10\n0 0.6 nope\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_main(tmp_path)
+    (tmp_path / "tuning.txt").write_text("0 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_main(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.chain_main(tmp_path)
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "lo10g.measure", "tuning"], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    lines = [f"{code} {vctrl} {hertz}" for (code, vctrl), hertz in sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9]).items()]
+    (tmp_path / "tuning.txt").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "lo10g.measure", "tuning"], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True, check=True)
+    assert "coverage_margin_mhz = " in result.stdout
