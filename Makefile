@@ -5,7 +5,7 @@ LEAVES   := $(basename $(notdir $(wildcard leaf/*.spice)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists chain test check-env clean
+.PHONY: all netlists rtl chain test check-env clean
 .SECONDARY:
 
 all: chain
@@ -27,3 +27,23 @@ build/netlist/%.spice: xschem/%.sch | check-env
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
 netlists: $(LEAVES:%=build/netlist/%.spice)
+
+# ---------------------------------------------------------------- logic
+build/rtl/lo_cal: rtl/lo_cal.sv | check-env
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/lo_cal
+
+# ---------------------------------------------------------------- whole-circuit run and CI test
+chain: netlists rtl
+	signoff sim signoff/lo10g.toml chain --corner tt --samples 0
+
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@echo "---------------- signoff/pending (open items, each with its reason)"
+	@cat signoff/pending
+	signoff run signoff/lo10g.toml
+
+clean:
+	rm -rf build

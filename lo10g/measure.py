@@ -46,12 +46,13 @@ def read_columns(path, count):
 
 
 def read_wrdata(path, signals):
-    """Time and signal columns of an ngspice wrdata file of `signals` vectors."""
-    rows = read_columns(path, 2 * signals)
+    """Time and signal columns of an ngspice wrdata file written with
+    wr_singlescale set: one time column, then one column a vector."""
+    rows = read_columns(path, 1 + signals)
     time = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not increase")
-    return time, [[row[2 * index + 1] for row in rows] for index in range(signals)]
+    return time, [[row[index + 1] for row in rows] for index in range(signals)]
 
 
 # ---------------------------------------------------------------- waveforms

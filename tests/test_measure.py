@@ -135,6 +135,16 @@ def test_garbled_files_fail(tmp_path):
     (tmp_path / "tuning.txt").write_text("0 0.3\n")
     with pytest.raises(measure.MeasureError):
         measure.tuning_main(tmp_path)
+    (tmp_path / "chain.txt").write_text("0 0.1 0 0\n1e-12 0.2 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "chain.txt", 3)
+    (tmp_path / "chain.txt").write_text("0 0.1 0 0\n0 0.2 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "chain.txt", 3)
+
+
+def test_chain_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.chain_main(tmp_path)
 
