@@ -1,0 +1,160 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and what covers each
+.. ----------------------------------------------------------------------------
+
+==================
+lo10g design review
+==================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The table below lists each fault they showed with
+its failing case, the fix taken into the plan, the test or run that covers it,
+and the result so far. Results come from the schematic view at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 17 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - R1
+     - A 20 ns bypass charges the filter capacitor and gate load to about 60% of
+       vbias, and the rest settles with 0.8 us or more once the resistor is back.
+     - serious
+     - Reference at 90% within 8 ns, filter C at most 0.5 pF with at least
+       1.6 Mohm, a wake leg of at least 60 uA at the output diode's density,
+       vbias pulled to VSS when en falls.
+     - ref_start (vbias error 20 ns after en), chain (vbias error and
+       amplitude drift at the end)
+     - RESULT_R1
+   * - R2
+     - The search ends at the largest c with N(c) >= 250, so comparing with c-1
+       can keep the wrong band; code 0 is never counted; no clock still gives
+       band 15.
+     - serious
+     - Count c and c+1 (c alone at 15), keep the count nearer 250, set
+       cal_error for a kept count of 0 or more than a step plus two counts away.
+     - cocotb directed cases
+     - Not run: the search and its cocotb bench are not built yet.
+   * - R3
+     - The first window counts while vctrl_int moves and before div_clk starts.
+     - serious
+     - hold asserted on entry to WAKE, first window 10 reference cycles after
+       the synchronised en.
+     - cocotb with gated div_clk; chain prints the first divided edge
+     - RESULT_R3
+   * - R4
+     - A VDD/2 hold gives 0.54 V at 1.08 V and fights the loop filter.
+     - serious
+     - Self-biased 0.6 V +- 20 mV reference with its own start-up; one
+       transmission gate isolates the pin and another drives vctrl_int.
+     - hold bench with the pin at 0.3 and 0.9 V through 10 kohm and 20 pF;
+       ref_start prints the hold voltage and its ramp ratio
+     - RESULT_R4
+   * - R5
+     - With 4% per band the 1.4% calibration residual leaves under 1% of room.
+     - serious
+     - At least 6% per band, step at most 1.2%, at least 2% above and below
+       the hold frequency in every band at every corner.
+     - tuning prints room per code and band step
+     - RESULT_R5
+   * - R6
+     - A model with the varactor in parallel with the bank misses codes 0 and
+       15 by more than 1.5%.
+     - serious
+     - 1/w^2 = L_eff (C_d + code C_u + C1 C_s / (C1 + C_s)), fitted at codes 2,
+       5, 11 and 13.
+     - model unit test and agreement bench
+     - Not run: the model is not built yet.
+   * - R7
+     - With T2's centre tap at VSS nothing sets the core current.
+     - serious
+     - rdeg of about 50 ohm of rppd from T2's centre tap to VSS.
+     - chain prints the core current
+     - RESULT_R7
+   * - R8
+     - Open band switches with nodes at VSS are pulled below ground by the
+       swing and conduct.
+     - serious
+     - Open-switch nodes lifted through at least 30 kohm of rhigh.
+     - tuning prints the open switches' peak Vgs and Vgd
+     - RESULT_R8
+   * - R9
+     - The reference current rises when hot, so the stacks lose headroom at
+       ss_hot and ff 1.08 V 85 C.
+     - moderate
+     - Headroom rule and divider toggle margin at ss_cold, ss_hot and ff
+       1.08 V 85 C.
+     - operating-point bench and divider sweep at those corners
+     - RESULT_R9
+   * - R10
+     - The drain reaches about 2 V at ff_cold while the gate swings in
+       antiphase.
+     - serious
+     - C1 drawn from drain to source, peaks at most 1.5 V (Vgs, Vgd) and
+       1.8 V (Vds) at ff_cold, T2 ratio chosen for it.
+     - swing prints the core devices' peaks
+     - RESULT_R10
+   * - R11
+     - The C2 node touches only capacitors.
+     - moderate
+     - Tied to VSS through at least 100 kohm of rhigh.
+     - tuning operating point converges with no rshunt option
+     - RESULT_R11
+   * - R12
+     - div_clk is timed at 3.0 ns but runs at up to 2.8 ns; the power table
+       and the chain CPU time need checking.
+     - minor
+     - Flow times div_clk at 2.5 ns; analog power summed again to 12.1 mW;
+       chain CPU time measured at tt.
+     - chain CPU time at tt; the flow script
+     - RESULT_R12
+
+2. Second review
+================
+
+A second reading of the plan found three further cases. Each is kept as a row
+of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 17 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - C1
+     - Only the chain run judges division, at band 8, about 9.5 GHz at
+       ss_hot, so a first latch pair that fails at 9.8 GHz passes every row.
+     - serious
+     - Divider bench of buffer and whole divide-by-32 at 13.4 GHz (1.15 times
+       the highest tank frequency) with 400 mVpp input, at every corner.
+     - row divider_speed
+     - RESULT_C1
+   * - C2
+     - With en low the buffer outputs rise to VDD and DC-coupled, tail-less
+       clock devices would conduct fully; the converter and TSPC stages have
+       no off state.
+     - serious
+     - Clock inputs AC-coupled and biased from the reference current, which
+       is zero with en low; converter and TSPC stages turned off by en.
+     - row standby_current (divider bench, en low)
+     - RESULT_C2
+   * - C3
+     - VBE plus an NMOS forcing pair plus a PMOS mirror needs more than 1.08 V
+       at -20 C, so the hold reference starves while its ratio row passes.
+     - serious
+     - A topology that fits 1.08 V at -20 C, with the hold voltage itself held
+       to 0.6 V +- 20 mV at every corner.
+     - rows hold_voltage, hold_isolation, hold_isolation_high
+     - RESULT_C3
