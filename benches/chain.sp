@@ -57,10 +57,10 @@ run
 * ---------------------------------------------------------------- supply figures
 meas tran supply_ma   avg  i(vdd)             from=250n to=300n
 meas tran core_ma     avg  i(vvco)            from=250n to=300n
-meas tran supply_v    find v(vdd)             at=300n
-meas tran vbias_end   find v(xlo.vbias)       at=300n
-meas tran vbias_ref   find v(xlo.vbias_raw)   at=300n
-meas tran band3_level find v(xlo.b3)          at=300n
+meas tran supply_v    find v(vdd)             at=299n
+meas tran vbias_end   find v(xlo.vbias)       at=299n
+meas tran vbias_ref   find v(xlo.vbias_raw)   at=299n
+meas tran band3_level find v(xlo.b3)          at=299n
 if ( supply_ma < 0 & core_ma < 0 & vbias_ref > 0.1 )
   let power = -1000 * (supply_ma + core_ma) * supply_v
   let core = -1000 * core_ma

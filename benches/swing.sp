@@ -41,9 +41,9 @@ xdrv3  b3 band3_in vdd 0 sg13g2_buf_1
 * ---------------------------------------------------------------- oscillator
 xvco vdd 0 vbias vctrl_int b0 b1 b2 b3 buf_p buf_n vco
 
-* Tank noise: 7.4 pA/rtHz at 10 GHz from .noise of the tank at band 8,
+* Tank noise: 8.3 pA/rtHz at 10 GHz from .noise of the tank at band 8,
 * 0.6 V, tt, drawn every 5 ps (sigma = density / sqrt(2 * 5 ps)).
-inoise xvco.d_p xvco.d_n dc 0 trrandom(2 5p 0 2.33u 0)
+inoise xvco.d_p xvco.d_n dc 0 trrandom(2 5p 0 2.62u 0)
 
 * A 30 ps kick across the tank shortens the growth from noise, so the weakest
 * case settles well before the 12 ns window opens.

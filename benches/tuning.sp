@@ -44,6 +44,9 @@ xvco vdd 0 vbias vctrl_int b0 b1 b2 b3 buf_p buf_n vco
 * every point settles within 2 ns.
 ikick xvco.d_p xvco.d_n dc 0 pulse(0 4m 10p 10p 10p 30p 1)
 
+* Noise input across the tank: .noise refers every source to this current.
+itank xvco.d_p xvco.d_n dc 0 ac 1
+
 * ---------------------------------------------------------------- buffer load
 * The buffer reference takes 20 uA from a source through 100 kohm.
 vibias ibias_src 0 2.45
@@ -157,6 +160,22 @@ end
 if $failures = 0 and $gs_peak > -10 and $gd_peak > -10
   echo "open_switch_vgs_v = $gs_peak"
   echo "open_switch_vgd_v = $gd_peak"
+end
+
+* ---------------------------------------------------------------- tank noise
+* Band 8 at the hold voltage. The operating point is the oscillator at rest,
+* so the density sizes the seeded noise of the transient runs only.
+reset
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+alter vband3 dc = $supply
+alter vctrl dc = 0.6
+op
+noise v(xvco.d_p, xvco.d_n) itank lin 1 10G 10G
+let tank_noise = 1e12*inoise_spectrum
+if tank_noise > 0
+  echo "tank_noise_pa_rthz = $&tank_noise"
 end
 .endc
 .end

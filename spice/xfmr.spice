@@ -11,17 +11,18 @@
 * ---------------------------------------------------------------- T1
 * Drain winding d_p-ct_d-d_n (ct_d to vdd), gate winding g_p-ct_g-g_n
 * (ct_g to vbias). The gate halves are entered from the centre tap outwards,
-* so a rising d_p drives g_p down: each gate gets k*n = 0.38 of its own
-* drain swing in antiphase (n = 0.54).
+* so a rising d_p drives g_p down: each gate gets k*n = 0.29 of its own
+* drain swing in antiphase (n = 0.41), which keeps the peak Vgd near the
+* stress limit at the fast corner.
 .subckt xfmr_t1 d_p d_n ct_d g_p g_n ct_g
-Ld1 d_p    nd1    550p
-Rd1 nd1    ct_d   5.184
-Ld2 ct_d   nd2    550p
-Rd2 nd2    d_n    5.184
-Lg1 ct_g   ng1    160p
-Rg1 ng1    g_p    1.508
-Lg2 g_n    ng2    160p
-Rg2 ng2    ct_g   1.508
+Ld1 d_p    nd1    470p
+Rd1 nd1    ct_d   4.430
+Ld2 ct_d   nd2    470p
+Rd2 nd2    d_n    4.430
+Lg1 ct_g   ng1    80p
+Rg1 ng1    g_p    0.754
+Lg2 g_n    ng2    80p
+Rg2 ng2    ct_g   0.754
 
 Kdd Ld1 Ld2 0.5
 Kgg Lg1 Lg2 0.5
