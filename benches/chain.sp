@@ -41,10 +41,11 @@ abridge_out [d_bypass d_hold d_b0 d_b1 d_b2 d_b3] [bypass_l hold_l band_l0 band_
 
 * ---------------------------------------------------------------- tank start
 * Seeded white current across the tank in place of device noise, which is
-* silent in transient: 5 uA rms in 10 ps steps is 22 pA/rtHz up to 50 GHz.
+* silent in transient. Its density is the tank's 8.3 pA/rtHz, which the tuning
+* bench prints from .noise at tt: 1.86 uA rms in 10 ps steps covers 50 GHz.
 * It starts 1 ns after en because a random source on the idle, unbiased tank
 * stopped the run with a too-small time step.
-itank xlo.xvco.d_p xlo.xvco.d_n dc 0 trrandom(2 10p 30n 5u 0)
+itank xlo.xvco.d_p xlo.xvco.d_n dc 0 trrandom(2 10p 30n 1.86u 0)
 
 .tran 2p 300n 0 2p
 .save v(vdd) v(xlo.buf_p) v(xlo.buf_n) v(div_clk) v(en) v(xlo.vbias) v(xlo.vbias_raw) v(xlo.b3) i(vdd) i(vvco)
