@@ -182,28 +182,35 @@ def tuning_main(folder):
 
 # ---------------------------------------------------------------- chain
 def chain_figures(time, tank, divided, enable, vdd):
-    """Wake, divide ratio and amplitude drift of the whole-circuit run."""
+    """Wake, divide ratio and amplitude drift of the whole-circuit run. A figure
+    that cannot be taken is left out and its reason returned, so that the row
+    reading it fails while the others are still judged."""
     enable_edges = crossings(time, enable, vdd / 2)
     if not enable_edges:
         raise MeasureError("en never rises")
     tank_edges = crossings(time, tank, 0.0)
-    divided_edges = crossings(time, divided, vdd / 2)
     if len(tank_edges) < 10:
         raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
     end = time[-1]
     cycles = cycle_amplitudes(time, tank, tank_edges)
     final = mean_amplitude(cycles, end - 20e-9, end)
     earlier = mean_amplitude(cycles, end - 50e-9, end - 40e-9)
-    settled = [edge for edge in divided_edges if edge >= end - 100e-9]
-    return {
+    figures = {
         "wake_ns": (settle_time(cycles, final) - enable_edges[0]) * 1e9,
-        "divide_ratio": divide_ratio(tank_edges, settled),
-        "tank_ghz": frequency([edge for edge in tank_edges if edge >= settled[0]]) / 1e9,
-        "div_clk_mhz": frequency(settled) / 1e6,
-        "first_divided_edge_ns": (divided_edges[0] - enable_edges[0]) * 1e9,
         "final_vpp_diff_mv": final * 1e3,
         "amplitude_drift_pct": 100 * (final - earlier) / final,
+        "tank_ghz": frequency([edge for edge in tank_edges if edge >= end - 100e-9]) / 1e9,
     }
+    missing = []
+    divided_edges = crossings(time, divided, vdd / 2)
+    settled = [edge for edge in divided_edges if edge >= end - 100e-9]
+    try:
+        figures["divide_ratio"] = divide_ratio(tank_edges, settled)
+        figures["div_clk_mhz"] = frequency(settled) / 1e6
+        figures["first_divided_edge_ns"] = (divided_edges[0] - enable_edges[0]) * 1e9
+    except MeasureError as error:
+        missing.append(f"divided clock: {error}")
+    return figures, missing
 
 
 def chain_main(folder):
@@ -221,11 +228,14 @@ def main(argv):
         sys.exit("usage: python3 -m lo10g.measure tuning|chain")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = commands[argv[1]](folder)
+        result = commands[argv[1]](folder)
     except MeasureError as error:
         sys.exit(f"measure {argv[1]}: {error}")
+    figures, missing = result if isinstance(result, tuple) else (result, [])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for reason in missing:
+        print(f"measure {argv[1]}: not measured: {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -59,11 +59,21 @@ def test_wake_of_a_known_envelope():
     time, tank = sampled(growing_tank(tau, delay), 300e-9, 2e-12)
     divided = [1.2 if (t % 3.2e-9) < 1.6e-9 else 0.0 for t in time]
     enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
-    figures = measure.chain_figures(time, tank, divided, enable, 1.2)
+    figures, missing = measure.chain_figures(time, tank, divided, enable, 1.2)
+    assert missing == []
     expected = (delay + tau * math.log(10) - 5e-9) * 1e9
     assert figures["wake_ns"] == pytest.approx(expected, abs=0.3)
     assert figures["final_vpp_diff_mv"] == pytest.approx(500, rel=0.01)
     assert figures["divide_ratio"] == pytest.approx(32, rel=1e-3)
+
+
+def test_dead_divider_leaves_only_its_figures_out():
+    time, tank = sampled(growing_tank(10e-9, 20e-9), 300e-9, 2e-12)
+    divided = [0.0 for _ in time]
+    enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
+    figures, missing = measure.chain_figures(time, tank, divided, enable, 1.2)
+    assert "divide_ratio" not in figures and "wake_ns" in figures
+    assert len(missing) == 1
 
 
 def test_settle_time_takes_the_last_dip():
