@@ -24,12 +24,14 @@ XMR2 vbias_raw vbias_raw rs vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p a
 XR2 rs rf vss rppd w=0.5u l=16.5u m=1 b=0 ; 8.6 kohm, puts vbias at 0.96 V at tt, the core's start-up bias
 XMR3 rf en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; foot, same density as XMW4
 * wake leg
-XMW1 wg bypass vp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate switch, no series drop in the feed
-XMW5 wg bypassb vp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate switch, no series drop in the feed
-XMW6 wg bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; feed off outside the bypass
+XMW1 wg bypass vp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gate switch, wide because both halves are weak at mid-rail
+XMW5 wg bypassb vp vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gate switch, no series drop in the feed
+XMW6 wg bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; feed off outside the bypass
 XMW2 vbias_raw wg vdd vdd sg13_lv_pmos w=27u l=0.3u ng=18 m=1 as=5.58p ad=5.13p ps=37.44u pd=33.84u ; 4.5 units, 90 uA
 XMW3 vbias_raw vbias_raw ws vss sg13_lv_nmos w=2.4u l=0.13u ng=3 m=1 as=0.576p ad=0.576p ps=4.64u pd=4.64u ; three replicas in parallel
-XR3 ws wf vss rppd w=1.5u l=16.5u m=1 b=0 ; a third of XR2
+XR3a ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, one of three in parallel
+XR3b ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, two of three in parallel
+XR3c ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, three of three in parallel
 XMW4 wf bypass vss vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; foot, three times XMR3
 * enable pulls
 XME1 vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror gates to vdd
@@ -37,7 +39,8 @@ XME2 vn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68
 XME3 vbias_raw enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bias output to vss
 * start-up
 XMS1 kick enb vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, well under 1 uA
-XMS2 kick vn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sense, outruns XMS1 once vn rises
-XMS3 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; kick off while disabled
-XMS4 vp kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick, pulls the mirror gates down
+XMS2 kick vn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sense, a copy of XMN1, sinks the branch current once vn rises
+XMS3 kick enb vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, holds the kick off while disabled and leaves the en edge to XCS1
+XMS4 vp kick vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; kick, pulls the mirror gates down
+XCS1 en kick cap_cmim w=4u l=4u m=1 ; 25 fF, lifts the kick on the en edge
 .ends

@@ -134,22 +134,22 @@ C {lab_pin.sym} 540 990 0 1 {name=l16_115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 960 0 1 {name=l16_116 sig_type=std_logic lab=vss}
 T {foot, same density as XMW4} 580 940 0 0 0.18 0.18 {}
 T {wake leg} 440 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MW1 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MW1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {lab_pin.sym} 540 1090 0 1 {name=l17_120 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 500 1120 0 0 {name=l17_121 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 540 1150 0 1 {name=l17_122 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 1120 0 1 {name=l17_123 sig_type=std_logic lab=vss}
-T {gate switch, no series drop in the feed} 580 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=MW5 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+T {gate switch, wide because both halves are weak at mid-rail} 580 1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=MW5 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {lab_pin.sym} 540 1310 0 1 {name=l18_126 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 500 1280 0 0 {name=l18_127 sig_type=std_logic lab=bypassb}
 C {lab_pin.sym} 540 1250 0 1 {name=l18_128 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 1280 0 1 {name=l18_129 sig_type=std_logic lab=vdd}
 T {gate switch, no series drop in the feed} 580 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1440 0 0 {name=MW6 model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1440 0 0 {name=MW6 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {lab_pin.sym} 540 1470 0 1 {name=l19_132 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 500 1440 0 0 {name=l19_133 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 540 1410 0 1 {name=l19_134 sig_type=std_logic lab=vdd}
@@ -169,66 +169,81 @@ C {lab_pin.sym} 1020 160 0 0 {name=l21_145 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 1060 190 0 1 {name=l21_146 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1060 160 0 1 {name=l21_147 sig_type=std_logic lab=vss}
 T {three replicas in parallel} 1100 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=R3 model=rppd spiceprefix=X w=1.5u l=16.5u m=1
-format="@spiceprefix@name @pinlist vss rppd w=1.5u l=16.5u m=1 b=0"}
+C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=R3a model=rppd spiceprefix=X w=0.5u l=16.5u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
 C {lab_pin.sym} 1040 290 0 0 {name=l22_150 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 350 0 0 {name=l22_151 sig_type=std_logic lab=wf}
-T {a third of XR2} 1100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MW4 model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=6 m=1
+T {a copy of XR2, one of three in parallel} 1100 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=R3b model=rppd spiceprefix=X w=0.5u l=16.5u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {lab_pin.sym} 1040 450 0 0 {name=l23_154 sig_type=std_logic lab=ws}
+C {lab_pin.sym} 1040 510 0 0 {name=l23_155 sig_type=std_logic lab=wf}
+T {a copy of XR2, two of three in parallel} 1100 460 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1040 640 0 0 {name=R3c model=rppd spiceprefix=X w=0.5u l=16.5u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {lab_pin.sym} 1040 610 0 0 {name=l24_158 sig_type=std_logic lab=ws}
+C {lab_pin.sym} 1040 670 0 0 {name=l24_159 sig_type=std_logic lab=wf}
+T {a copy of XR2, three of three in parallel} 1100 620 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MW4 model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=6 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.88p ad=2.28p ps=18.88u pd=14.28u"}
-C {lab_pin.sym} 1060 450 0 1 {name=l23_154 sig_type=std_logic lab=wf}
-C {lab_pin.sym} 1020 480 0 0 {name=l23_155 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1060 510 0 1 {name=l23_156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 480 0 1 {name=l23_157 sig_type=std_logic lab=vss}
-T {foot, three times XMR3} 1100 460 0 0 0.18 0.18 {}
-T {enable pulls} 960 570 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=ME1 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
+C {lab_pin.sym} 1060 770 0 1 {name=l25_162 sig_type=std_logic lab=wf}
+C {lab_pin.sym} 1020 800 0 0 {name=l25_163 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1060 830 0 1 {name=l25_164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l25_165 sig_type=std_logic lab=vss}
+T {foot, three times XMR3} 1100 780 0 0 0.18 0.18 {}
+T {enable pulls} 960 890 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=ME1 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
 format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 670 0 1 {name=l24_161 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1020 640 0 0 {name=l24_162 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 610 0 1 {name=l24_163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 640 0 1 {name=l24_164 sig_type=std_logic lab=vdd}
-T {mirror gates to vdd} 1100 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=ME2 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
+C {lab_pin.sym} 1060 990 0 1 {name=l26_169 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1020 960 0 0 {name=l26_170 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1060 930 0 1 {name=l26_171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 960 0 1 {name=l26_172 sig_type=std_logic lab=vdd}
+T {mirror gates to vdd} 1100 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1120 0 0 {name=ME2 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 770 0 1 {name=l25_167 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 800 0 0 {name=l25_168 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 830 0 1 {name=l25_169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 800 0 1 {name=l25_170 sig_type=std_logic lab=vss}
-T {core gates to vss} 1100 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=ME3 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
+C {lab_pin.sym} 1060 1090 0 1 {name=l27_175 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1020 1120 0 0 {name=l27_176 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 1150 0 1 {name=l27_177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1120 0 1 {name=l27_178 sig_type=std_logic lab=vss}
+T {core gates to vss} 1100 1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=ME3 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 930 0 1 {name=l26_173 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 1020 960 0 0 {name=l26_174 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 990 0 1 {name=l26_175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 960 0 1 {name=l26_176 sig_type=std_logic lab=vss}
-T {bias output to vss} 1100 940 0 0 0.18 0.18 {}
-T {start-up} 960 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1120 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=4u ng=1 m=1
+C {lab_pin.sym} 1060 1250 0 1 {name=l28_181 sig_type=std_logic lab=vbias_raw}
+C {lab_pin.sym} 1020 1280 0 0 {name=l28_182 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 1310 0 1 {name=l28_183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1280 0 1 {name=l28_184 sig_type=std_logic lab=vss}
+T {bias output to vss} 1100 1260 0 0 0.18 0.18 {}
+T {start-up} 960 1370 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1440 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=4u ng=1 m=1
 format="@spiceprefix@name @pinlist sg13_lv_pmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
-C {lab_pin.sym} 1060 1150 0 1 {name=l27_180 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 1120 0 0 {name=l27_181 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1090 0 1 {name=l27_182 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1120 0 1 {name=l27_183 sig_type=std_logic lab=vdd}
-T {weak pull-up, well under 1 uA} 1100 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 1250 0 1 {name=l28_186 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 1280 0 0 {name=l28_187 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1060 1310 0 1 {name=l28_188 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1280 0 1 {name=l28_189 sig_type=std_logic lab=vss}
-T {sense, outruns XMS1 once vn rises} 1100 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1440 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 1060 1410 0 1 {name=l29_192 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 1440 0 0 {name=l29_193 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1470 0 1 {name=l29_194 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1440 0 1 {name=l29_195 sig_type=std_logic lab=vss}
-T {kick off while disabled} 1100 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MS4 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1580 -30 0 1 {name=l30_198 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1540 0 0 0 {name=l30_199 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1580 30 0 1 {name=l30_200 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 1 {name=l30_201 sig_type=std_logic lab=vss}
-T {kick, pulls the mirror gates down} 1620 -20 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1060 1470 0 1 {name=l29_188 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1020 1440 0 0 {name=l29_189 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 1410 0 1 {name=l29_190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1440 0 1 {name=l29_191 sig_type=std_logic lab=vdd}
+T {weak pull-up, well under 1 uA} 1100 1420 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+C {lab_pin.sym} 1580 -30 0 1 {name=l30_194 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1540 0 0 0 {name=l30_195 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1580 30 0 1 {name=l30_196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 0 0 1 {name=l30_197 sig_type=std_logic lab=vss}
+T {sense, a copy of XMN1, sinks the branch current once vn rises} 1620 -20 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 160 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=0.15u l=2u ng=1 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.15u l=2u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
+C {lab_pin.sym} 1580 130 0 1 {name=l31_200 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1540 160 0 0 {name=l31_201 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1580 190 0 1 {name=l31_202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 160 0 1 {name=l31_203 sig_type=std_logic lab=vss}
+T {weak, holds the kick off while disabled and leaves the en edge to XCS1} 1620 140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=MS4 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u"}
+C {lab_pin.sym} 1580 290 0 1 {name=l32_206 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1540 320 0 0 {name=l32_207 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1580 350 0 1 {name=l32_208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 320 0 1 {name=l32_209 sig_type=std_logic lab=vss}
+T {kick, pulls the mirror gates down} 1620 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 480 0 0 {name=CS1 model=cap_cmim spiceprefix=X w=4u l=4u m=1
+format="@spiceprefix@name @pinlist cap_cmim w=4u l=4u m=1"}
+C {lab_pin.sym} 1560 450 0 0 {name=l33_212 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1560 510 0 0 {name=l33_213 sig_type=std_logic lab=kick}
+T {25 fF, lifts the kick on the en edge} 1620 460 0 0 0.18 0.18 {}
