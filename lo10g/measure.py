@@ -83,6 +83,18 @@ def divide_ratio(tank_edges, divided_edges):
     return frequency(inside) / frequency(divided_edges)
 
 
+def steady_start(edges, tolerance=0.05):
+    """First edge of the run of periods, up to the last edge, that stay within
+    tolerance of the last period; a stray toggle at bias-up is not counted."""
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges are too few for a steady clock")
+    final = edges[-1] - edges[-2]
+    index = len(edges) - 2
+    while index > 0 and abs((edges[index] - edges[index - 1]) - final) <= tolerance * final:
+        index -= 1
+    return edges[index]
+
+
 def cycle_amplitudes(time, value, edges):
     """Peak-to-peak value of each cycle between consecutive rising edges."""
     cycles, index = [], 0
@@ -207,7 +219,7 @@ def chain_figures(time, tank, divided, enable, vdd):
     try:
         figures["divide_ratio"] = divide_ratio(tank_edges, settled)
         figures["div_clk_mhz"] = frequency(settled) / 1e6
-        figures["first_divided_edge_ns"] = (divided_edges[0] - enable_edges[0]) * 1e9
+        figures["first_divided_edge_ns"] = (steady_start(divided_edges) - enable_edges[0]) * 1e9
     except MeasureError as error:
         missing.append(f"divided clock: {error}")
     return figures, missing

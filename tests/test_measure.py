@@ -39,6 +39,13 @@ def test_divide_ratio_catches_a_factor_of_two():
     assert measure.divide_ratio(tank, [index * 16 / 10e9 for index in range(100)]) == pytest.approx(16, rel=1e-6)
 
 
+def test_steady_start_skips_a_stray_toggle():
+    edges = [1e-9] + [20e-9 + index * 3.2e-9 for index in range(20)]
+    assert measure.steady_start(edges) == pytest.approx(20e-9)
+    edges = [20e-9 + index * 3.2e-9 for index in range(20)]
+    assert measure.steady_start(edges) == pytest.approx(20e-9)
+
+
 def test_too_few_edges_fail():
     with pytest.raises(measure.MeasureError):
         measure.frequency([1e-9, 2e-9])
