@@ -47,6 +47,11 @@ abridge_out [d_bypass d_hold d_b0 d_b1 d_b2 d_b3] [bypass_l hold_l band_l0 band_
 * stopped the run with a too-small time step.
 itank xlo.xvco.d_p xlo.xvco.d_n dc 0 trrandom(2 10p 30n 1.86u 0)
 
+* ---------------------------------------------------------------- analysis
+* The run loosens reltol to ngspice's default of 1e-3, which took its CPU time at
+* tt from 24 to 14 minutes; both frequencies of the divide ratio come from the
+* same run, so the ratio does not depend on it.
+.option reltol=1e-3
 .tran 2p 300n 0 2p
 .save v(vdd) v(xlo.buf_p) v(xlo.buf_n) v(div_clk) v(en) v(xlo.vbias) v(xlo.vbias_raw) v(xlo.b3) i(vdd) i(vvco)
 

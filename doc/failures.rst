@@ -9,3 +9,137 @@ lo10g design failures
 Each entry gives what failed, why, and what was changed. Figures name the run
 and view that showed them.
 
+1. VCO core
+===========
+
+1.1 Coupling matrix not physical
+   The first transformer models coupled only the two halves of each winding
+   and each half to its partner winding, which leaves a negative eigenvalue.
+   Coupling between opposite halves (k times the half-to-half coupling) was
+   added, so the matrix is positive definite with k = 0.7 in both modes.
+
+1.2 Winding Q of 15 instead of 10
+   The series resistance was set from each half's own inductance, so a whole
+   winding driven end to end showed Q = 15. It is now set from L (1 + kh),
+   which gives Q = 10.0 at 10 GHz (tuning bench, winding_q, tt).
+
+1.3 Second transient started from the last state
+   A second tran in one ngspice session began from the previous run's final
+   state and gave a different frequency for the same point. Every point of the
+   tuning bench now resets before its alters.
+
+1.4 Current ran away with a 50 ohm rdeg
+   With no tail source the core drew up to 6 mA at 2 V differential. rdeg was
+   raised to 130 ohm, which holds the current near its rest value.
+
+1.5 Varactor step above the hold voltage
+   The raised source voltage moved the varactor's C-V step to about 0.8 V and
+   left 0.5% of tuning above the 0.6 V hold. A 1 um varactor length (lower
+   threshold than at short length) and the smaller rdeg brought the room back
+   above 2% at tt. At ss_cold the gate bias rises to 1.07 V and the room above
+   hold is 0.47% (tuning bench, schematic). This is still open.
+
+1.6 No start at code 15 and Vctrl 0.3 V
+   The depleted varactor left too little source capacitance, the capacitive
+   divider ratio approached 1, and the loop gain fell. A larger C2 and
+   varactor flattened the loop gain over code and Vctrl (swing spread from 4.0
+   to 3.1 times at tt).
+
+1.7 Oversized band step
+   Each bit carried about 2 fF of fixed parasitic from its four 60 kohm lift
+   resistors, whatever its weight, so the low bits switched too little. A 2 fF
+   trim capacitor per bit and side makes the bits binary again (band step 1.07%
+   at tt, was 1.55%).
+
+1.8 Peak Vgd above 1.5 V at ff_cold
+   The larger C2 needs more drain swing for the same buffer swing. Halving the
+   gate winding brought the peak to 1.537 V, which still misses. A 70 pH gate
+   winding reached 1.511 V but cost the ss_cold swing row. This is still open.
+
+2. Bias reference and filter
+============================
+
+2.1 Spurious state of the hold reference
+   Resistors from the forcing nodes to ground allowed a second operating point
+   with both pnpMPA devices off (0.16 to 0.26 V at ss). The CTAT part was moved
+   to an output divider fed from a third emitter.
+
+2.2 Hold start-up released too early, or latched wrong
+   Sensing the emitter node released the kick while the current was still tiny.
+   Pulling the mirror gate down latched the loop with the forcing PMOS cut off.
+   The kick now injects a small current into the forcing diode and is cleared
+   by a copy of the top current against a weak pull-down.
+
+2.3 Forcing offset in the hold reference
+   A forcing PMOS near triode gave 5 mV of offset and a 0.56 to 0.62 V spread.
+   The forcing devices are wide (24/2 um, weak inversion), the NMOS mirror long
+   (16/8 um), and the top current three times the forcing current.
+
+2.4 Start-up kick not released at ss_cold and ff_cold
+   The 0.13 um sense device has a higher threshold than the 0.5 um diode that it
+   watches, so at ss_cold it never turned on and the kick kept 2.7 uA flowing.
+   The sense device is now a copy of the diode.
+
+2.5 Reference started 4 to 5 ns after en
+   The weak pull-up took nanoseconds to lift the kick node. A 25 fF capacitor
+   now couples the kick up on the en edge (90% in 0.5 ns at tt).
+
+2.6 Wake leg short of current or off its replica
+   A series switch in the wake feed lowered its current by 7%, a 1 um gate
+   switch settled slowly at mid-rail, and one w = 1.5 um rppd was not exactly a
+   third of three w = 0.5 um ones. The feed is switched at its gate with 4 um
+   halves, and the wake resistor is three copies of the replica resistor.
+
+2.7 Planted start-up fault not caught at first
+   With the kick open the zero-current state is unstable and the reference
+   restarts from leakage within about 4.6 us, so a late sample read a ratio of
+   1. The ref_start bench samples 0.9 to 1.0 us after the en step and 1.4 us
+   after the ramp.
+
+2.8 Wake leg sagged in the whole-circuit run
+   The first whole-circuit run at tt showed vbias_raw 4% low while the wake leg
+   was on, so vbias left the 20 ns bypass 3 to 7% low. The PMOS feed had too
+   little headroom for a gate bias of 0.96 V. The wake leg is now an exact 3x
+   replica with a stronger gate switch. At ss_hot and 1.08 V the feed is still
+   in triode (Vsd 0.14 V against Vdsat 0.20 V); this is still open.
+
+3. Buffer and divider
+=====================
+
+3.1 Latches did not regenerate
+   A tail-less latch with a weak clock splits its current between the track
+   and hold pairs, and the hold loop gain was 0.94. Loads were raised to
+   680 ohm and the pairs widened to 10 um.
+
+3.2 Buffer gain near 1 at 13.4 GHz
+   The tail-less pair drove about 120 fF, mostly latch clock gates. Widening
+   the pair and lowering its loads was only a partial fix and doubled its
+   current. This is still open.
+
+3.3 Second divide-by-two free-ran
+   The first stage's swing (0.09 V) could not lock an identical latch. The
+   10 GHz latch got a hold pair narrower than its tracking pair, and the 5 GHz
+   stage a leaf of its own (cml_latch_half) that keeps the full hold pair, so
+   the chain divides from 8.5 to 11.5 GHz at tt. At ss_hot the second stage
+   still does not lock; this is still open.
+
+3.4 Standby current of 141 uA
+   The converter's enable clamp pulled its amplifier output to vss while the
+   tail-less pair had both gates at vdd. The clamp now holds that node at vdd
+   (standby 0.3 uA at tt).
+
+3.5 Latches started balanced
+   Without mismatch every latch of the divider bench starts exactly balanced
+   and never moves, so the bench tips one master of each stage with .ic.
+
+4. Whole circuit
+================
+
+4.1 Time step too small before en
+   A seeded random current across the idle, unbiased tank stopped the first
+   whole-circuit run at 20 ns with a time step of 2.5e-24 s. The source now
+   starts 1 ns after en.
+
+4.2 Final measures at the last time point
+   Measures taken at exactly 300 ns fell outside the interval and failed. They
+   are taken at 299 ns.
