@@ -56,7 +56,7 @@ Rlevel4  level10  0        100k
 
 .control
 set num_threads=1
-save div_clk in_p in_n level10 level50 level90 i(Vbuffer) i(Vdivider)
+save div_clk in_p in_n lo_p lo_n level10 level50 level90 i(Vbuffer) i(Vdivider)
 
 * ---------------------------------------------------------------- 13.4 GHz
 tran 2p 30n 0 2p
@@ -150,6 +150,21 @@ if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_firs
   let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
   echo "divide_ratio_11g5_600mv = $&ratio"
 end
+destroy all
+
+* ---------------------------------------------------------------- 10 GHz at 600 mVpp
+* Run at the least tank swing of tt for the running current and the swing at the mixer pins.
+alter Vin_p sin=[ 0.75 0.15 10g ]
+alter Vin_n sin=[ 0.75 -0.15 10g ]
+tran 2p 16n 0 2p
+let lo_diff = v(lo_p) - v(lo_n)
+let i_blocks = i(Vbuffer) + i(Vdivider)
+meas tran i_chain avg i_blocks from=8n to=16n
+meas tran lo_vpp pp lo_diff from=8n to=16n
+let chain_blocks_ma = i_chain*1e3
+let lo_vpp_diff_mv = lo_vpp*1e3
+echo "chain_blocks_ma = $&chain_blocks_ma"
+echo "lo_vpp_diff_mv = $&lo_vpp_diff_mv"
 destroy all
 
 * ---------------------------------------------------------------- standby

@@ -4,23 +4,23 @@
 .subckt cml_latch d_p d_n ck_p ck_n q_p q_n ibias vdd vss
 * clock bias
 XMB ibias ibias vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u m=1 ; 10 uA, the two latches of a divider share 20 uA
-XRB1 ibias clk_p vss rhigh w=0.5u l=2u m=1 b=0 ; 6.8 kohm clock bias, 1 ns settling with the coupling cap
-XRB2 ibias clk_n vss rhigh w=0.5u l=2u m=1 b=0 ; 6.8 kohm clock bias, 1 ns settling with the coupling cap
+XRB1 ibias clk_p vss rhigh w=0.5u l=2u m=1 b=0 ; 6.8 kohm clock bias, 0.6 ns settling with the coupling cap
+XRB2 ibias clk_n vss rhigh w=0.5u l=2u m=1 b=0 ; 6.8 kohm clock bias, 0.6 ns settling with the coupling cap
 * clock coupling
-XC1 ck_p clk_p cap_cmim w=9u l=9u m=1 ; 122 fF, five times the clock gate
-XC2 ck_n clk_n cap_cmim w=9u l=9u m=1 ; 122 fF, five times the clock gate
+XC1 ck_p clk_p cap_cmim w=7.4u l=7.4u m=1 ; 82 fF, five times the clock gate
+XC2 ck_n clk_n cap_cmim w=7.4u l=7.4u m=1 ; 82 fF, five times the clock gate
 * clock switches
-XMC1 track clk_p vss vss sg13_lv_nmos w=12u l=0.13u ng=5 as=2.64p ad=2.64p ps=16.6u pd=16.6u m=1 ; 0.5 mA at bias, no tail so the stack fits 1.08 V
-XMC2 hold clk_n vss vss sg13_lv_nmos w=12u l=0.13u ng=5 as=2.64p ad=2.64p ps=16.6u pd=16.6u m=1 ; 0.5 mA at bias, no tail so the stack fits 1.08 V
+XMC1 track clk_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u m=1 ; 0.3 mA at bias, no tail so the stack fits 1.08 V
+XMC2 hold clk_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u m=1 ; 0.3 mA at bias, no tail so the stack fits 1.08 V
 * tracking pair
-XMD1 q_n d_p track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u m=1 ; wide for low Vgs, keeps the clock switch saturated
-XMD2 q_p d_n track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u m=1 ; wide for low Vgs, keeps the clock switch saturated
+XMD1 q_n d_p track vss sg13_lv_nmos w=6.8u l=0.13u ng=4 as=1.802p ad=1.292p ps=12.32u pd=8.32u m=1 ; wide for low Vgs, keeps the clock switch saturated
+XMD2 q_p d_n track vss sg13_lv_nmos w=6.8u l=0.13u ng=4 as=1.802p ad=1.292p ps=12.32u pd=8.32u m=1 ; wide for low Vgs, keeps the clock switch saturated
 * holding pair
-XMH1 q_n q_p hold vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u m=1 ; lighter than the tracking pair, less load on q and a quicker hand-over at 13 GHz
-XMH2 q_p q_n hold vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u m=1 ; lighter than the tracking pair, less load on q and a quicker hand-over at 13 GHz
+XMH1 q_n q_p hold vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=1 ; lighter than the tracking pair, less load on q and a quicker hand-over at 13 GHz
+XMH2 q_p q_n hold vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=1 ; lighter than the tracking pair, less load on q and a quicker hand-over at 13 GHz
 * loads
-XR1 vdd q_p vss rppd w=2u l=5u m=1 b=0 ; 680 ohm, 0.35 V swing with the self-oscillation near 9 GHz in
-XR2 vdd q_n vss rppd w=2u l=5u m=1 b=0 ; 680 ohm, 0.35 V swing with the self-oscillation near 9 GHz in
+XR1 vdd q_p vss rppd w=2u l=7.6u m=1 b=0 ; 1 kohm, the drop of 680 ohm at two thirds of the current
+XR2 vdd q_n vss rppd w=2u l=7.6u m=1 b=0 ; 1 kohm, the drop of 680 ohm at two thirds of the current
 * wire loads
 XCW_ck_p ck_p vss cparasitic C=6f ; clock route
 XCW_ck_n ck_n vss cparasitic C=6f ; clock route

@@ -37,37 +37,37 @@ C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=C1 model=cap_cmim spiceprefix=X w=16u
 format="@spiceprefix@name @pinlist cap_cmim w=16u l=16u m=1"}
 C {lab_pin.sym} 0 450 0 0 {name=l3_33 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 0 510 0 0 {name=l3_34 sig_type=std_logic lab=gate_p}
-T {380 fF, about four times the gate load} 60 460 0 0 0.18 0.18 {}
+T {380 fF, about five times the gate load} 60 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=C2 model=cap_cmim spiceprefix=X w=16u l=16u m=1
 format="@spiceprefix@name @pinlist cap_cmim w=16u l=16u m=1"}
 C {lab_pin.sym} 0 610 0 0 {name=l4_37 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 0 670 0 0 {name=l4_38 sig_type=std_logic lab=gate_n}
-T {380 fF, about four times the gate load} 60 620 0 0 0.18 0.18 {}
+T {380 fF, about five times the gate load} 60 620 0 0 0.18 0.18 {}
 T {divider pair} -80 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=14 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=36u l=0.13u ng=14 as=7.611p ad=6.84p ps=47.06u pd=41.32u m=1"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=24u l=0.13u ng=10 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=24u l=0.13u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u m=1"}
 C {lab_pin.sym} 20 770 0 1 {name=l5_42 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} -20 800 0 0 {name=l5_43 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 830 0 1 {name=l5_44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l5_45 sig_type=std_logic lab=vss}
-T {2.1 mA running, 72 diode copies, drives two latch clocks} 60 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=36u l=0.13u ng=14 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=36u l=0.13u ng=14 as=7.611p ad=6.84p ps=47.06u pd=41.32u m=1"}
+T {1.4 mA running, 48 diode copies, drives two 8u latch clocks} 60 780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=24u l=0.13u ng=10 m=1
+format="@spiceprefix@name @pinlist sg13_lv_nmos w=24u l=0.13u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u m=1"}
 C {lab_pin.sym} 20 930 0 1 {name=l6_48 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} -20 960 0 0 {name=l6_49 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 990 0 1 {name=l6_50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l6_51 sig_type=std_logic lab=vss}
-T {2.1 mA running, 72 diode copies, drives two latch clocks} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=1u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=1u m=1 b=0"}
+T {1.4 mA running, 48 diode copies, drives two 8u latch clocks} 60 940 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=1.65u m=1
+format="@spiceprefix@name @pinlist vss rppd w=2u l=1.65u m=1 b=0"}
 C {lab_pin.sym} 0 1090 0 0 {name=l7_54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1150 0 0 {name=l7_55 sig_type=std_logic lab=out_n}
-T {165 ohm, sets the corner with 110 fF of clock load} 60 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R2 model=rppd spiceprefix=X w=2u l=1u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=1u m=1 b=0"}
+T {248 ohm, sets the corner with 75 fF of clock load} 60 1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R2 model=rppd spiceprefix=X w=2u l=1.65u m=1
+format="@spiceprefix@name @pinlist vss rppd w=2u l=1.65u m=1 b=0"}
 C {lab_pin.sym} 0 1250 0 0 {name=l8_58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1310 0 0 {name=l8_59 sig_type=std_logic lab=out_p}
-T {165 ohm, sets the corner with 110 fF of clock load} 60 1260 0 0 0.18 0.18 {}
+T {248 ohm, sets the corner with 75 fF of clock load} 60 1260 0 0 0.18 0.18 {}
 T {mixer pair} -80 1370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=3 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=8u l=0.13u ng=3 as=1.92p ad=1.92p ps=12.11u pd=12.11u m=1"}
