@@ -14,6 +14,10 @@ VCTRL_LOW    = 0.3
 VCTRL_HOLD   = 0.6
 VCTRL_HIGH   = 0.9
 CHAIN_RATIO  = 32
+# A tank below this swing is taken as not oscillating: an eighth of the swing
+# row's 400 mVpp and far above the seeded noise, so a wake time is never read
+# off noise.
+OSCILLATING_VPP = 0.05
 
 
 class MeasureError(Exception):
@@ -206,6 +210,8 @@ def chain_figures(time, tank, divided, enable, vdd):
     end = time[-1]
     cycles = cycle_amplitudes(time, tank, tank_edges)
     final = mean_amplitude(cycles, end - 20e-9, end)
+    if final < OSCILLATING_VPP:
+        raise MeasureError(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
     earlier = mean_amplitude(cycles, end - 50e-9, end - 40e-9)
     figures = {
         "wake_ns": (settle_time(cycles, final) - enable_edges[0]) * 1e9,

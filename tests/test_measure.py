@@ -83,6 +83,14 @@ def test_dead_divider_leaves_only_its_figures_out():
     assert len(missing) == 1
 
 
+def test_noise_on_a_dead_tank_fails():
+    time, tank = sampled(lambda t: 0.5e-3 * math.sin(2 * math.pi * 9.5e9 * t), 300e-9, 2e-12)
+    divided = [0.0 for _ in time]
+    enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
+    with pytest.raises(measure.MeasureError, match="does not oscillate"):
+        measure.chain_figures(time, tank, divided, enable, 1.2)
+
+
 def test_settle_time_takes_the_last_dip():
     cycles = [(1.0, 0.2), (2.0, 0.95), (3.0, 0.5), (4.0, 1.0), (5.0, 1.0)]
     assert measure.settle_time(cycles, 1.0) == 3.0
