@@ -21,7 +21,7 @@ XMO4 ibias_conv vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p p
 * core replica
 XMR1 vbias_raw vp vdd vdd sg13_lv_pmos w=9u l=0.3u ng=6 m=1 as=2.16p ad=1.71p ps=14.88u pd=11.28u ; 1.5 units, 30 uA
 XMR2 vbias_raw vbias_raw rs vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; core device over 50
-XR2 rs rf vss rppd w=0.5u l=16.5u m=1 b=0 ; 8.6 kohm, puts vbias at 0.96 V at tt, the core's start-up bias
+XR2 rs rf vss rppd w=0.5u l=20u m=1 b=0 ; 10.4 kohm, vbias 0.99 V at tt and 0.91 V at ss_cold, 60 mV over the core's start
 XMR3 rf en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; foot, same density as XMW4
 * wake leg
 XMW1 wg bypass vp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gate switch, wide because both halves are weak at mid-rail
@@ -29,9 +29,9 @@ XMW5 wg bypassb vp vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9
 XMW6 wg bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; feed off outside the bypass
 XMW2 vbias_raw wg vdd vdd sg13_lv_pmos w=27u l=0.3u ng=18 m=1 as=5.58p ad=5.13p ps=37.44u pd=33.84u ; 4.5 units, 90 uA
 XMW3 vbias_raw vbias_raw ws vss sg13_lv_nmos w=2.4u l=0.13u ng=3 m=1 as=0.576p ad=0.576p ps=4.64u pd=4.64u ; three replicas in parallel
-XR3a ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, one of three in parallel
-XR3b ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, two of three in parallel
-XR3c ws wf vss rppd w=0.5u l=16.5u m=1 b=0 ; a copy of XR2, three of three in parallel
+XR3a ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, one of three in parallel
+XR3b ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, two of three in parallel
+XR3c ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, three of three in parallel
 XMW4 wf bypass vss vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; foot, three times XMR3
 * enable pulls
 XME1 vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror gates to vdd

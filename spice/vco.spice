@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * vco.spice  Transformer-coupled Colpitts VCO with source degeneration
 * ------------------------------------------------------------------------------
-* The buffer input is AC coupled, so the T2 secondary centre tap simply
-* shares vbias and draws no current from it.
+* The buffer input is AC coupled, so the T2 secondary centre tap goes to vss.
+* On vbias it loaded the filter with the winding and both coupling caps and
+* held the gate bias low for the first microsecond after enable.
 
 .subckt vco vdd vss vbias vctrl_int b0 b1 b2 b3 buf_p buf_n
 
@@ -11,7 +12,7 @@ xcore d_p d_n g_p g_n s_p s_n vctrl_int b0 b1 b2 b3 vdd vss vco_core
 
 * ---------------------------------------------------------------- transformers
 xt1 d_p d_n vdd g_p g_n vbias xfmr_t1
-xt2 s_p s_n ct_s buf_p buf_n vbias xfmr_t2
+xt2 s_p s_n ct_s buf_p buf_n vss xfmr_t2
 
 * ---------------------------------------------------------------- degeneration
 * 130 ohm holds the average core current while oscillating near its value

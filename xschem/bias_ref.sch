@@ -121,11 +121,11 @@ C {lab_pin.sym} 500 640 0 0 {name=l14_104 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 540 670 0 1 {name=l14_105 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 540 640 0 1 {name=l14_106 sig_type=std_logic lab=vss}
 T {core device over 50} 580 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R2 model=rppd spiceprefix=X w=0.5u l=16.5u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R2 model=rppd spiceprefix=X w=0.5u l=20u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
 C {lab_pin.sym} 520 770 0 0 {name=l15_109 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 520 830 0 0 {name=l15_110 sig_type=std_logic lab=rf}
-T {8.6 kohm, puts vbias at 0.96 V at tt, the core's start-up bias} 580 780 0 0 0.18 0.18 {}
+T {10.4 kohm, vbias 0.99 V at tt and 0.91 V at ss_cold, 60 mV over the core's start} 580 780 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=MR3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {lab_pin.sym} 540 930 0 1 {name=l16_113 sig_type=std_logic lab=rf}
@@ -169,18 +169,18 @@ C {lab_pin.sym} 1020 160 0 0 {name=l21_145 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 1060 190 0 1 {name=l21_146 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1060 160 0 1 {name=l21_147 sig_type=std_logic lab=vss}
 T {three replicas in parallel} 1100 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=R3a model=rppd spiceprefix=X w=0.5u l=16.5u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=R3a model=rppd spiceprefix=X w=0.5u l=20u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
 C {lab_pin.sym} 1040 290 0 0 {name=l22_150 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 350 0 0 {name=l22_151 sig_type=std_logic lab=wf}
 T {a copy of XR2, one of three in parallel} 1100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=R3b model=rppd spiceprefix=X w=0.5u l=16.5u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=R3b model=rppd spiceprefix=X w=0.5u l=20u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
 C {lab_pin.sym} 1040 450 0 0 {name=l23_154 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 510 0 0 {name=l23_155 sig_type=std_logic lab=wf}
 T {a copy of XR2, two of three in parallel} 1100 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 640 0 0 {name=R3c model=rppd spiceprefix=X w=0.5u l=16.5u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=16.5u m=1 b=0"}
+C {sg13g2_pr/rppd.sym} 1040 640 0 0 {name=R3c model=rppd spiceprefix=X w=0.5u l=20u m=1
+format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
 C {lab_pin.sym} 1040 610 0 0 {name=l24_158 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 670 0 0 {name=l24_159 sig_type=std_logic lab=wf}
 T {a copy of XR2, three of three in parallel} 1100 620 0 0 0.18 0.18 {}
