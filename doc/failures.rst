@@ -140,6 +140,20 @@ and view that showed them.
    whole-circuit run at 20 ns with a time step of 2.5e-24 s. The source now
    starts 1 ns after en.
 
-4.2 Final measures at the last time point
+4.2 VCO dead at ss_cold and ss_hot
+   In the first whole-circuit run at every corner the tank stayed below 1 mVpp
+   at ss_cold and ss_hot. The T2 buffer winding's centre tap shared vbias, so
+   the filter also had to charge the buffer's two 380 fF coupling capacitors
+   through 2.2 Mohm and vbias sat 4 to 12% low for microseconds. The core needs
+   about 0.85 V at ss_cold and 0.90 V at ss_hot, and the reference gave 0.88 V
+   and 0.94 V. The centre tap now goes to vss (the buffer is AC coupled), and
+   the replica resistor was raised from 8.6 to 10.4 kohm, which adds about
+   30 mV of gate bias at the slow corners.
+
+4.3 Wake time read off noise
+   With the tank dead, the wake measurement still returned 266 ns, taken from
+   the seeded noise. The measurement now refuses a tank below 50 mVpp.
+
+4.4 Final measures at the last time point
    Measures taken at exactly 300 ns fell outside the interval and failed. They
    are taken at 299 ns.
