@@ -68,7 +68,7 @@ Block             Function                                             Budget
 ================  ===================================================  ==========
 vco_core          Colpitts pair, C1, C2, source varactors, band bank   3.0 mA
 bias_ref          beta multiplier, start-up, core replica, wake leg    0.10 mA
-bias_filter       2.2 Mohm rhigh, 0.45 pF, bypass switch, en pull-down 0
+bias_filter       2.2 Mohm rhigh, 0.45 pF, bypass, en pull-down        0
 vctrl_hold        0.6 V pnpMPA reference, two transmission gates       0.10 mA
 cml_buffer        AC-coupled tail-less pairs to divider and mixer      2.5 mA
 cml_latch         10 GHz CML latch, AC-coupled clock                   1.25 mA

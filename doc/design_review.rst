@@ -2,9 +2,9 @@
 .. design_review.rst  Faults found in the plan and what covers each
 .. ----------------------------------------------------------------------------
 
-==================
+===================
 lo10g design review
-==================
+===================
 
 1. Plan review
 ==============
@@ -33,7 +33,7 @@ and the result so far. Results come from the schematic view at the corner named.
        vbias pulled to VSS when en falls.
      - ref_start (vbias error 20 ns after en), chain (vbias error and
        amplitude drift at the end)
-     - RESULT_R1
+     - ref_start: vbias error 20 ns after en -0.11% (tt), -0.96% (ss_cold, missed), -0.27% (ss_hot), +0.15% (ff_cold). chain: vbias against the reference at 299 ns +1.32% at tt and +1.71% at ff_cold (missed, pending), amplitude drift 0.005% at tt over the last 50 ns, wake 14 to 27 ns at every corner.
    * - R2
      - The search ends at the largest c with N(c) >= 250, so comparing with c-1
        can keep the wrong band; code 0 is never counted; no clock still gives
@@ -49,7 +49,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - hold asserted on entry to WAKE, first window 10 reference cycles after
        the synchronised en.
      - cocotb with gated div_clk; chain prints the first divided edge
-     - RESULT_R3
+     - Bypass and hold timing of lo_cal run in chain; first steady divided edge 23.0 ns after en at tt. The count window and its cocotb cases are not built yet.
    * - R4
      - A VDD/2 hold gives 0.54 V at 1.08 V and fights the loop filter.
      - serious
@@ -57,14 +57,14 @@ and the result so far. Results come from the schematic view at the corner named.
        transmission gate isolates the pin and another drives vctrl_int.
      - hold bench with the pin at 0.3 and 0.9 V through 10 kohm and 20 pF;
        ref_start prints the hold voltage and its ramp ratio
-     - RESULT_R4
+     - hold bench: vctrl_int 0.6029 V held with the pin at 0.3 and 0.9 V, 0.300 and 0.900 V after release (tt); held 0.592 to 0.609 V at every corner.
    * - R5
      - With 4% per band the 1.4% calibration residual leaves under 1% of room.
      - serious
      - At least 6% per band, step at most 1.2%, at least 2% above and below
        the hold frequency in every band at every corner.
      - tuning prints room per code and band step
-     - RESULT_R5
+     - tuning: room above hold 2.38% and below 5.05% (least over codes), band step 1.07%, least band tuning 7.6% at tt. Room above is 0.51% at ss_cold (missed, pending).
    * - R6
      - A model with the varactor in parallel with the bank misses codes 0 and
        15 by more than 1.5%.
@@ -78,14 +78,14 @@ and the result so far. Results come from the schematic view at the corner named.
      - serious
      - rdeg of about 50 ohm of rppd from T2's centre tap to VSS.
      - chain prints the core current
-     - RESULT_R7
+     - chain: core current 3.48 mA at tt while oscillating (budget 3.0 mA), 1.74 mA ss_cold, 2.29 mA ss_hot, 4.83 mA ff_cold.
    * - R8
      - Open band switches with nodes at VSS are pulled below ground by the
        swing and conduct.
      - serious
      - Open-switch nodes lifted through at least 30 kohm of rhigh.
      - tuning prints the open switches' peak Vgs and Vgd
-     - RESULT_R8
+     - tuning: open switches' peak Vgs 0.002 V and Vgd 1.16 V at tt, 0.084 and 1.37 V at ff_cold; the switches stay off.
    * - R9
      - The reference current rises when hot, so the stacks lose headroom at
        ss_hot and ff 1.08 V 85 C.
@@ -93,7 +93,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - Headroom rule and divider toggle margin at ss_cold, ss_hot and ff
        1.08 V 85 C.
      - operating-point bench and divider sweep at those corners
-     - RESULT_R9
+     - divider bench divides by 32 at 8.5 GHz at every corner and at 11.5 GHz at tt and ff_cold only. A hand operating-point check found the latch clock switches 63 to 132 mV short of the headroom rule at ss_cold and ss_hot. Still open.
    * - R10
      - The drain reaches about 2 V at ff_cold while the gate swings in
        antiphase.
@@ -101,13 +101,13 @@ and the result so far. Results come from the schematic view at the corner named.
      - C1 drawn from drain to source, peaks at most 1.5 V (Vgs, Vgd) and
        1.8 V (Vds) at ff_cold, T2 ratio chosen for it.
      - swing prints the core devices' peaks
-     - RESULT_R10
+     - swing: peak Vgs, Vgd, Vds 1.37, 1.62, 1.45 V at ff_cold; Vgd missed (row core_stress_vgd, pending).
    * - R11
      - The C2 node touches only capacitors.
      - moderate
      - Tied to VSS through at least 100 kohm of rhigh.
      - tuning operating point converges with no rshunt option
-     - RESULT_R11
+     - tuning: the operating point converges with no rshunt option at every corner.
    * - R12
      - div_clk is timed at 3.0 ns but runs at up to 2.8 ns; the power table
        and the chain CPU time need checking.
@@ -115,7 +115,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - Flow times div_clk at 2.5 ns; analog power summed again to 12.1 mW;
        chain CPU time measured at tt.
      - chain CPU time at tt; the flow script
-     - RESULT_R12
+     - chain CPU time at tt about 13 minutes (the 12-minute budget is missed); the whole signoff run took 14 minutes on 8 cores; the flow is not built yet.
 
 2. Second review
 ================
@@ -140,7 +140,7 @@ of the project's own configuration.
      - Divider bench of buffer and whole divide-by-32 at 13.4 GHz (1.15 times
        the highest tank frequency) with 400 mVpp input, at every corner.
      - row divider_speed
-     - RESULT_C1
+     - Ratio at 13.4 GHz 35.66 (tt), no division (ss_cold, ss_hot), 31.99 (ff_cold). Still open and listed.
    * - C2
      - With en low the buffer outputs rise to VDD and DC-coupled, tail-less
        clock devices would conduct fully; the converter and TSPC stages have
@@ -149,7 +149,7 @@ of the project's own configuration.
      - Clock inputs AC-coupled and biased from the reference current, which
        is zero with en low; converter and TSPC stages turned off by en.
      - row standby_current (divider bench, en low)
-     - RESULT_C2
+     - standby current 0.19 uA (tt), 0.004 (ss_cold), 0.06 (ss_hot), 0.39 uA (ff_cold) against 10 uA. Fixed.
    * - C3
      - VBE plus an NMOS forcing pair plus a PMOS mirror needs more than 1.08 V
        at -20 C, so the hold reference starves while its ratio row passes.
@@ -157,4 +157,4 @@ of the project's own configuration.
      - A topology that fits 1.08 V at -20 C, with the hold voltage itself held
        to 0.6 V +- 20 mV at every corner.
      - rows hold_voltage, hold_isolation, hold_isolation_high
-     - RESULT_C3
+     - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. Passing the measured hold voltage to the model waits for the model.
