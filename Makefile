@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
 # Makefile  Netlists, whole-circuit run and CI test of lo10g
 # ------------------------------------------------------------------------------
-LEAVES   := $(basename $(notdir $(wildcard leaf/*.spice)))
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl chain test check-env clean
+.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot
 .SECONDARY:
 
 all: chain
@@ -13,7 +13,7 @@ all: chain
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no ihp-sg13g2 xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
-	@for tool in xschem ngspice iverilog signoff; do \
+	@for tool in xschem ngspice iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 # ---------------------------------------------------------------- schematics
@@ -35,14 +35,35 @@ build/rtl/lo_cal: rtl/lo_cal.sv | check-env
 
 rtl: build/rtl/lo_cal
 
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/vco_core.gds: layout/vco_core.tcl | check-env
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl </dev/null >build/layout/vco_core.log 2>&1 \
+	  || { tail -20 build/layout/vco_core.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no GDS for vco_core"; exit 1; }
+
+layout: build/layout/vco_core.gds
+
+layout-rules: layout
+	$(PYTHON) -m lo10g.layout_rules build/layout/vco_core.gds
+
+doc/plots/vco_core_layout.png: build/layout/vco_core.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< $@
+
+layout-plot: doc/plots/vco_core_layout.png
+
 # ---------------------------------------------------------------- whole-circuit run and CI test
 chain: netlists rtl
 	signoff sim signoff/lo10g.toml chain --corner tt --samples 0
 
-test: netlists rtl
+test: netlists rtl layout-rules
 	$(PYTHON) -m pytest -q tests
 	@echo "---------------- signoff/pending (open items, each with its reason)"
 	@cat signoff/pending
+	signoff run signoff/vco_core.toml
 	signoff run signoff/lo10g.toml
 
 clean:

@@ -4,124 +4,156 @@ K {}
 V {}
 S {}
 E {}
-T {tspc_div2  (typed out by tools/typeset_schematic.py from leaf/tspc_div2.spice)} 0 -260 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -200 0 0 {name=p0 lab=ck}
-C {iopin.sym} -300 -180 0 0 {name=p1 lab=q}
-C {iopin.sym} -300 -160 0 0 {name=p2 lab=en}
-C {iopin.sym} -300 -140 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -120 0 0 {name=p4 lab=vss}
-T {first stage} -80 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=1"}
-C {lab_pin.sym} 20 30 0 1 {name=l0_14 sig_type=std_logic lab=stack}
-C {lab_pin.sym} -20 0 0 0 {name=l0_15 sig_type=std_logic lab=state}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l0_17 sig_type=std_logic lab=vdd}
-T {input gate, sized with the clock gate in series} 60 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M2 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=1"}
-C {lab_pin.sym} 20 190 0 1 {name=l1_20 sig_type=std_logic lab=latch}
-C {lab_pin.sym} -20 160 0 0 {name=l1_21 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 130 0 1 {name=l1_22 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 20 160 0 1 {name=l1_23 sig_type=std_logic lab=vdd}
-T {clock gate of the first stage} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=0.75u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u m=1"}
-C {lab_pin.sym} 20 290 0 1 {name=l2_26 sig_type=std_logic lab=latch}
-C {lab_pin.sym} -20 320 0 0 {name=l2_27 sig_type=std_logic lab=state}
-C {lab_pin.sym} 20 350 0 1 {name=l2_28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 320 0 1 {name=l2_29 sig_type=std_logic lab=vss}
-T {pull-down of the first stage} 60 300 0 0 0.18 0.18 {}
-T {second stage} -80 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=1"}
-C {lab_pin.sym} 20 510 0 1 {name=l3_33 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} -20 480 0 0 {name=l3_34 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 450 0 1 {name=l3_35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 480 0 1 {name=l3_36 sig_type=std_logic lab=vdd}
-T {precharge while ck is low} 60 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M5 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1"}
-C {lab_pin.sym} 20 610 0 1 {name=l4_39 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} -20 640 0 0 {name=l4_40 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 20 670 0 1 {name=l4_41 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 20 640 0 1 {name=l4_42 sig_type=std_logic lab=vss}
-T {evaluate, two in series} 60 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1"}
-C {lab_pin.sym} 20 770 0 1 {name=l5_45 sig_type=std_logic lab=foot}
-C {lab_pin.sym} -20 800 0 0 {name=l5_46 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 830 0 1 {name=l5_47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l5_48 sig_type=std_logic lab=vss}
-T {evaluate, two in series} 60 780 0 0 0.18 0.18 {}
-T {third stage} -80 890 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=M7 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=1"}
-C {lab_pin.sym} 20 990 0 1 {name=l6_52 sig_type=std_logic lab=state}
-C {lab_pin.sym} -20 960 0 0 {name=l6_53 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} 20 930 0 1 {name=l6_54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 960 0 1 {name=l6_55 sig_type=std_logic lab=vdd}
-T {pull-up of the output stage} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M8 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1"}
-C {lab_pin.sym} 20 1090 0 1 {name=l7_58 sig_type=std_logic lab=state}
-C {lab_pin.sym} -20 1120 0 0 {name=l7_59 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 1150 0 1 {name=l7_60 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 1120 0 1 {name=l7_61 sig_type=std_logic lab=vss}
-T {pull-down, two in series} 60 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M9 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1"}
-C {lab_pin.sym} 20 1250 0 1 {name=l8_64 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 1280 0 0 {name=l8_65 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} 20 1310 0 1 {name=l8_66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1280 0 1 {name=l8_67 sig_type=std_logic lab=vss}
-T {pull-down, two in series} 60 1260 0 0 0.18 0.18 {}
-T {With en low and ck resting low every stage but the last is static, so the last is held high here.} -80 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M10 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1"}
-C {lab_pin.sym} 20 1470 0 1 {name=l9_71 sig_type=std_logic lab=state}
-C {lab_pin.sym} -20 1440 0 0 {name=l9_72 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 1410 0 1 {name=l9_73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1440 0 1 {name=l9_74 sig_type=std_logic lab=vdd}
-T {weak, meets no opposing device in standby} 60 1420 0 0 0.18 0.18 {}
-T {output inverter} 440 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M11 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1"}
-C {lab_pin.sym} 540 -30 0 1 {name=l10_78 sig_type=std_logic lab=q}
-C {lab_pin.sym} 500 0 0 0 {name=l10_79 sig_type=std_logic lab=state}
-C {lab_pin.sym} 540 30 0 1 {name=l10_80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l10_81 sig_type=std_logic lab=vss}
-T {drives the next clock or the logic, 20 fF} 580 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M12 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1"}
-C {lab_pin.sym} 540 190 0 1 {name=l11_84 sig_type=std_logic lab=q}
-C {lab_pin.sym} 500 160 0 0 {name=l11_85 sig_type=std_logic lab=state}
-C {lab_pin.sym} 540 130 0 1 {name=l11_86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 160 0 1 {name=l11_87 sig_type=std_logic lab=vdd}
-T {drives the next clock or the logic, 20 fF} 580 140 0 0 0.18 0.18 {}
-T {wire loads} 440 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 520 320 0 0 {name=CW_ck model=cparasitic spiceprefix=X C=3f
-format="@spiceprefix@name @pinlist cparasitic C=3f"}
-C {lab_pin.sym} 520 290 0 0 {name=l12_91 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 520 350 0 0 {name=l12_92 sig_type=std_logic lab=vss}
-T {clock input route} 580 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 480 0 0 {name=CW_latch model=cparasitic spiceprefix=X C=1f
-format="@spiceprefix@name @pinlist cparasitic C=1f"}
-C {lab_pin.sym} 520 450 0 0 {name=l13_95 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 520 510 0 0 {name=l13_96 sig_type=std_logic lab=vss}
-T {local} 580 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=CW_precharge model=cparasitic spiceprefix=X C=1f
-format="@spiceprefix@name @pinlist cparasitic C=1f"}
-C {lab_pin.sym} 520 610 0 0 {name=l14_99 sig_type=std_logic lab=precharge}
-C {lab_pin.sym} 520 670 0 0 {name=l14_100 sig_type=std_logic lab=vss}
-T {local} 580 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CW_state model=cparasitic spiceprefix=X C=1f
-format="@spiceprefix@name @pinlist cparasitic C=1f"}
-C {lab_pin.sym} 520 770 0 0 {name=l15_103 sig_type=std_logic lab=state}
-C {lab_pin.sym} 520 830 0 0 {name=l15_104 sig_type=std_logic lab=vss}
-T {local} 580 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 960 0 0 {name=CW_q model=cparasitic spiceprefix=X C=5f
-format="@spiceprefix@name @pinlist cparasitic C=5f"}
-C {lab_pin.sym} 520 930 0 0 {name=l16_107 sig_type=std_logic lab=q}
-C {lab_pin.sym} 520 990 0 0 {name=l16_108 sig_type=std_logic lab=vss}
-T {route to the next stage} 580 940 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+tspc_div2.sch  TSPC divide-by-two with standby preset
+------------------------------------------------------------------------------} -200 -760 0 0 0.4 0.4 {}
+T {first stage} 140 -620 0 0 0.4 0.4 {}
+T {second stage} 500 -620 0 0 0.4 0.4 {}
+T {third stage} 920 -620 0 0 0.4 0.4 {}
+T {standby preset} 1200 -620 0 0 0.4 0.4 {}
+T {output inverter} 1460 -620 0 0 0.4 0.4 {}
+T {With en low and ck resting low every stage but the last is static,
+so M10 holds the last stage high.} 1200 -590 0 0 0.2 0.2 {}
+
+N -200 -540 1800 -540 {}
+N -200 0 1800 0 {}
+
+N -200 -340 -60 -340 {}
+N -60 -280 -60 0 {}
+
+N 220 -490 220 -540 {}
+N 220 -460 260 -460 {}
+N 260 -460 260 -540 {}
+N 180 -460 120 -460 {}
+N 220 -430 220 -370 {}
+N 220 -340 260 -340 {}
+N 260 -340 260 -460 {}
+N 220 -310 220 -110 {}
+N 220 -50 220 0 {}
+N 220 -80 260 -80 {}
+N 260 -80 260 0 {}
+N 180 -80 120 -80 {}
+N 120 -460 120 -80 {}
+N 220 -200 540 -200 {}
+N 440 -150 440 -200 {}
+N 440 -90 440 0 {}
+
+N 580 -490 580 -540 {}
+N 580 -460 620 -460 {}
+N 620 -460 620 -540 {}
+N 580 -430 580 -230 {}
+N 580 -170 580 -110 {}
+N 580 -200 620 -200 {}
+N 620 -200 620 -80 {}
+N 580 -80 620 -80 {}
+N 620 -80 620 0 {}
+N 580 -50 580 0 {}
+N 580 -330 900 -330 {}
+N 780 -280 780 -330 {}
+N 780 -220 780 0 {}
+
+N 1000 -490 1000 -540 {}
+N 1000 -460 1040 -460 {}
+N 1040 -460 1040 -540 {}
+N 960 -460 900 -460 {}
+N 1000 -430 1000 -230 {}
+N 1000 -170 1000 -110 {}
+N 1000 -200 1040 -200 {}
+N 1040 -200 1040 -80 {}
+N 1000 -80 1040 -80 {}
+N 1040 -80 1040 0 {}
+N 1000 -50 1000 0 {}
+N 960 -80 900 -80 {}
+N 900 -460 900 -80 {}
+N 1000 -300 120 -300 {}
+N 1000 -300 1460 -300 {}
+N 1160 -250 1160 -300 {}
+N 1160 -190 1160 0 {}
+
+N 1280 -490 1280 -540 {}
+N 1280 -460 1320 -460 {}
+N 1320 -460 1320 -540 {}
+N 1280 -430 1280 -300 {}
+
+N 1540 -490 1540 -540 {}
+N 1540 -460 1580 -460 {}
+N 1580 -460 1580 -540 {}
+N 1500 -460 1460 -460 {}
+N 1460 -460 1460 -80 {}
+N 1500 -80 1460 -80 {}
+N 1540 -430 1540 -110 {}
+N 1540 -50 1540 0 {}
+N 1540 -80 1580 -80 {}
+N 1580 -80 1580 0 {}
+N 1540 -270 1800 -270 {}
+N 1720 -250 1720 -270 {}
+N 1720 -190 1720 0 {}
+
+C {iopin.sym} -200 -340 0 1 {name=p1 lab=ck}
+C {iopin.sym} 1800 -270 0 0 {name=p2 lab=q}
+C {iopin.sym} -200 -460 0 1 {name=p3 lab=en}
+C {iopin.sym} -200 -540 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -200 0 0 1 {name=p5 lab=vss}
+
+C {sg13g2_pr/cap_cpara.sym} -60 -310 0 0 {name=CW_ck model=cparasitic C=3f spiceprefix=X}
+T {clock input
+route} -45 -270 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -460 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input gate, sized with
+the clock gate in series} 270 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock gate of the
+first stage} 270 -350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -340 0 0 {name=l1 sig_type=std_logic lab=ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down of the
+first stage} 270 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 440 -120 0 0 {name=CW_latch model=cparasitic C=1f spiceprefix=X}
+T {local} 455 -100 0 0 0.2 0.2 {}
+C {lab_wire.sym} 340 -200 0 0 {name=l2 sig_type=std_logic lab=latch}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -460 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge while
+ck is low} 630 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -460 0 0 {name=l3 sig_type=std_logic lab=ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {evaluate, two
+in series} 630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -80 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {evaluate, two
+in series} 630 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -80 0 0 {name=l4 sig_type=std_logic lab=ck}
+C {sg13g2_pr/cap_cpara.sym} 780 -250 0 0 {name=CW_precharge model=cparasitic C=1f spiceprefix=X}
+T {local} 795 -230 0 0 0.2 0.2 {}
+C {lab_wire.sym} 700 -330 0 0 {name=l5 sig_type=std_logic lab=precharge}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -460 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up of the
+output stage} 1050 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down, two
+in series} 1050 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 -200 0 0 {name=l6 sig_type=std_logic lab=ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -80 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down, two
+in series} 1050 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 -220 0 0 {name=CW_state model=cparasitic C=1f spiceprefix=X}
+T {local} 1175 -200 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1400 -300 0 0 {name=l7 sig_type=std_logic lab=state}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -460 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, meets no
+opposing device
+in standby} 1330 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 -460 0 0 {name=l8 sig_type=std_logic lab=en}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -460 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the next clock
+or the logic, 20 fF} 1590 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -80 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the next clock
+or the logic, 20 fF} 1590 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1720 -220 0 0 {name=CW_q model=cparasitic C=5f spiceprefix=X}
+T {route to the
+next stage} 1735 -200 0 0 0.2 0.2 {}
