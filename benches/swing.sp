@@ -1,6 +1,6 @@
-lo10g swing: buffer input swing and core device peaks at the band and Vctrl ends
+lo10g swing: bias_ref, bias_filter, vctrl_hold, vco, cml_buffer and cml_div2 woken from en at codes 0 and 15, Vctrl 0.3 and 0.9 V
 * ------------------------------------------------------------------------------
-* swing.sp  Swing and stress of the VCO with buffer and divider
+* swing.sp  Wake, swing and stress of the VCO from en
 * ------------------------------------------------------------------------------
 .include spice/vco.spice
 .include spice/cml_div2.spice
@@ -8,126 +8,141 @@ lo10g swing: buffer input swing and core device peaks at the band and Vctrl ends
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 
-* ---------------------------------------------------------------- gate bias
-* Stand-in for the reference and its filter: the reference output is the gate
-* of a 1/50 copy of M1 over a 12 kohm copy of rdeg, here fed 23 uA from an
-* ideal source, so vbias tracks the corner (0.96 V at tt). It reaches the
-* centre tap through 10 kohm with the filter's 0.5 pF on the node.
-ibias  vdd vbias_src 23u
-xmrep  vbias_src vbias_src rep_src 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-xrrep  rep_src 0 0 rppd w=0.5u l=24u m=1 b=0
-rbias  vbias_src vbias 10k
-cbias  vbias 0 0.5p
+* ---------------------------------------------------------------- logic inputs
+* en rises at 5 ns; bypass and hold follow it for 20 ns, the shortest bypass
+* that lo_cal gives in manual mode. Every edge sits off the 10 ps grid of the
+* noise source, because a coincident breakpoint stopped the run.
+ven_src  en_src   0 pwl(0 0 5.005n 0 5.105n {vdd})
+vbyp_src byp_src  0 pwl(0 0 5.005n 0 5.105n {vdd} 25.005n {vdd} 25.105n 0)
+ren      en_src   en_in   50
+rbyp     byp_src  byp_in  50
+xen_buf  en       en_in   vdd 0 sg13g2_buf_1
+xbyp_buf bypass   byp_in  vdd 0 sg13g2_buf_1
+xhld_buf hold     byp_in  vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- tuning input
-vctrl  vctrl 0 0.3
-rctrl  vctrl vctrl_int 10k
-cctrl  vctrl_int 0 20p
+vband  band 0 0
+rband  band band_in 50
+xdrv0  b0 band_in vdd 0 sg13g2_buf_1
+xdrv1  b1 band_in vdd 0 sg13g2_buf_1
+xdrv2  b2 band_in vdd 0 sg13g2_buf_1
+xdrv3  b3 band_in vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- band bits
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-rband0 band0 band0_in 50
-rband1 band1 band1_in 50
-rband2 band2 band2_in 50
-rband3 band3 band3_in 50
-xdrv0  b0 band0_in vdd 0 sg13g2_buf_1
-xdrv1  b1 band1_in vdd 0 sg13g2_buf_1
-xdrv2  b2 band2_in vdd 0 sg13g2_buf_1
-xdrv3  b3 band3_in vdd 0 sg13g2_buf_1
+* ---------------------------------------------------------------- bias path and tuning input
+xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
+xfilter vbias_raw vbias bypass en 0 bias_filter
+xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
+vctrl   vctrl_src 0 0.3
+rctrl   vctrl_src vctrl 10k
+cctrl   vctrl 0 20p
+xload2  ibias_div2 ibias_div2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xload3  ibias_conv ibias_conv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 
 * ---------------------------------------------------------------- oscillator
-xvco vdd 0 vbias vctrl_int b0 b1 b2 b3 buf_p buf_n vco
+vvco vdd vdd_vco 0
+xvco vdd_vco 0 vbias vctrl_int b0 b1 b2 b3 buf_p buf_n vco
 
-* Tank noise: 8.3 pA/rtHz at 10 GHz from .noise of the tank at band 8,
-* 0.6 V, tt, drawn every 5 ps (sigma = density / sqrt(2 * 5 ps)).
-inoise xvco.d_p xvco.d_n dc 0 trrandom(2 5p 0 2.62u 0)
+* ---------------------------------------------------------------- tank noise
+* Seeded white current across the tank in place of device noise, which is
+* silent in transient: 8.3 pA/rtHz, the tank's .noise at band 8 and tt that
+* the tuning bench prints. A 10 ps step needs 1.86 uA rms; the 5 ps RC takes
+* 5% off at 10 GHz, so 1.95 uA is drawn. The RC and the gate keep the random
+* steps off the tank before en, where they stopped the run at the en edge.
+vnoise noise 0 dc 0 trrandom(2 10p 0 1.95 0)
+rnoise noise noise_rc 1k
+cnoise noise_rc 0 5f
+bnoise xvco.d_p xvco.d_n i = 1e-6*v(noise_rc)*(time > 6n ? 1 : 0)
 
-* A 30 ps kick across the tank shortens the growth from noise, so the weakest
-* case settles well before the 12 ns window opens.
-ikick  xvco.d_p xvco.d_n dc 0 pulse(0 4m 10p 10p 10p 30p 1)
-
-* ---------------------------------------------------------------- buffer and divider
-* The buffer and divider references take 20 uA each from sources through 100 kohm.
-vibuf  ibuf_src 0 2.45
-ribuf  ibuf_src ibuf 100k
-vidiv  idiv_src 0 2.45
-ridiv  idiv_src idiv 100k
-xbuf   buf_p buf_n out_p out_n lo_p lo_n ibuf vdd 0 cml_buffer
-clo_p  lo_p 0 30f
-clo_n  lo_n 0 30f
-xdiv   out_p out_n div_p div_n idiv vdd 0 cml_div2
+* ---------------------------------------------------------------- buffer and first divider
+xbuf  buf_p buf_n out_p out_n lo_p lo_n ibias_buf vdd 0 cml_buffer
+clo_p lo_p 0 30f
+clo_n lo_n 0 30f
+xdiv  out_p out_n div_p div_n ibias_div1 vdd 0 cml_div2
 
 .control
 set num_threads=1
+set wr_singlescale
 option noinit
-save vdd buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd en buf_p buf_n vctrl_int b0 b1 b2 b3 vvco#branch xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
-set swing_least = 1e9
 set vgs_peak = -10
 set vgd_peak = -10
 set vds_peak = -10
 set failures = 0
+shell rm -f swing_*.txt
 
 * ---------------------------------------------------------------- cases
+* Each case runs in 10 ns steps from 40 ns and ends once the swing of the last
+* 5 ns is within 1% of the 5 ns before it, or at 200 ns.
 foreach code 0 15
   foreach control 0.3 0.9
 
-    * reset first: a second tran in one session starts from the last state
     reset
+    delete all
     let level = $supply*floor($code/15)
-    alter vband0 dc = $&level
-    alter vband1 dc = $&level
-    alter vband2 dc = $&level
-    alter vband3 dc = $&level
+    alter vband dc = $&level
     alter vctrl dc = $control
-    tran 2p 15n 0 2p
-
-    * buffer input swing, last 3 ns
-    let buffer = v(buf_p) - v(buf_n)
-    let high = -10
-    let low = 10
-    meas tran high max buffer from=12n to=15n
-    meas tran low min buffer from=12n to=15n
-    if high > low
-      let swing = 1000*(high - low)
-      echo "case code $code vctrl $control: $&swing mVpp"
-      if swing < $swing_least
-        set swing_least = "$&swing"
+    stop when time > 40n
+    tran 2p 200n 0 2p
+    let flat = 0
+    let step_end = 40n
+    while flat = 0
+      let tank = v(buf_p) - v(buf_n)
+      let late = -1
+      let early = -1
+      let window_a = step_end - 10n
+      let window_b = step_end - 5n
+      meas tran early pp tank from=window_a to=window_b
+      meas tran late pp tank from=window_b to=step_end
+      if late > 0.05 and abs(late - early) < 0.01*late
+        let flat = 1
+      else
+        if step_end > 195n
+          let flat = 2
+        else
+          delete all
+          let step_end = step_end + 10n
+          set stop_at = "$&step_end"
+          stop when time > $stop_at
+          resume
+        end
       end
-    else
-      let count = $failures + 1
-      set failures = "$&count"
     end
 
-    * core pair, varactors and band switches, last 5 ns
+    * settled window: the last 5 ns
+    let settled_from = step_end - 5n
+    let settled_to = step_end
+    let current = -1
+    meas tran current avg vvco#branch from=settled_from to=settled_to
+    let core_ma = 1000*current
+    echo "case code $code vctrl $control: settled $&flat at $&step_end s, $&late V, core $&core_ma mA"
+    wrdata swing_{$code}_{$control}.txt tank v(en)
+
+    * core pair, varactors and band switches, settled window
     foreach side p n
       let vgs = abs(v(xvco.g_{$side}) - v(xvco.s_{$side}))
       let vgd = abs(v(xvco.g_{$side}) - v(xvco.d_{$side}))
       let vds = abs(v(xvco.d_{$side}) - v(xvco.s_{$side}))
       let vgs_var = abs(v(vctrl_int) - v(xvco.s_{$side}))
       let peak = -10
-      meas tran peak max vgs from=10n to=15n
+      meas tran peak max vgs from=settled_from to=settled_to
       if peak > $vgs_peak
         set vgs_peak = "$&peak"
       end
       let peak = -10
-      meas tran peak max vgs_var from=10n to=15n
+      meas tran peak max vgs_var from=settled_from to=settled_to
       if peak > $vgs_peak
         set vgs_peak = "$&peak"
       end
       let peak = -10
-      meas tran peak max vgd from=10n to=15n
+      meas tran peak max vgd from=settled_from to=settled_to
       if peak > $vgd_peak
         set vgd_peak = "$&peak"
       end
       let peak = -10
-      meas tran peak max vds from=10n to=15n
+      meas tran peak max vds from=settled_from to=settled_to
       if peak > $vds_peak
         set vds_peak = "$&peak"
       end
@@ -137,7 +152,7 @@ foreach code 0 15
         let switch_gs = abs(gate - node)
         let switch_ds = abs(v(xvco.xcore.x{$bit}_p) - v(xvco.xcore.x{$bit}_n))
         let peak = -10
-        meas tran peak max switch_gs from=10n to=15n
+        meas tran peak max switch_gs from=settled_from to=settled_to
         if peak > $vgs_peak
           set vgs_peak = "$&peak"
         end
@@ -145,7 +160,7 @@ foreach code 0 15
           set vgd_peak = "$&peak"
         end
         let peak = -10
-        meas tran peak max switch_ds from=10n to=15n
+        meas tran peak max switch_ds from=settled_from to=settled_to
         if peak > $vds_peak
           set vds_peak = "$&peak"
         end
@@ -156,13 +171,12 @@ foreach code 0 15
 end
 
 * ---------------------------------------------------------------- figures
-if $failures = 0
-  echo "vpp_diff_mv = $swing_least"
-end
 if $vgs_peak > -10 and $vgd_peak > -10 and $vds_peak > -10
   echo "core_vgs_peak_v = $vgs_peak"
   echo "core_vgd_peak_v = $vgd_peak"
   echo "core_vds_peak_v = $vds_peak"
 end
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

@@ -1,29 +1,25 @@
-lo10g tuning: tank frequency over band codes 0 to 15 and Vctrl 0.3, 0.6 and 0.9 V
+lo10g tuning: bias_ref, bias_filter, vctrl_hold, vco and cml_buffer with cml_div2 load; codes 0 to 15 at Vctrl 0.3 V, hold and 0.9 V
 * ------------------------------------------------------------------------------
-* tuning.sp  Band and Vctrl sweep of the VCO with its buffer
+* tuning.sp  Band and Vctrl sweep of the VCO on its own bias path
 * ------------------------------------------------------------------------------
 .include spice/vco.spice
+.include spice/cml_div2.spice
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 
-* ---------------------------------------------------------------- gate bias
-* Stand-in for the reference and its filter: the reference output is the gate
-* of a 1/50 copy of M1 over a 12 kohm copy of rdeg, here fed 23 uA from an
-* ideal source, so vbias tracks the corner (0.96 V at tt). It reaches the
-* centre tap through 10 kohm with the filter's 0.5 pF on the node.
-ibias  vdd vbias_src 23u
-xmrep  vbias_src vbias_src rep_src 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u m=1
-xrrep  rep_src 0 0 rppd w=0.5u l=24u m=1 b=0
-rbias  vbias_src vbias 10k
-cbias  vbias 0 0.5p
+* ---------------------------------------------------------------- logic inputs
+* en high and the bypass released, so every point starts from the settled bias.
+ven_src  en_src   0 {vdd}
+vbyp_src byp_src  0 0
+vhld_src hold_src 0 0
+ren      en_src   en_in   50
+rbyp     byp_src  byp_in  50
+rhld     hold_src hold_in 50
+xen_buf  en       en_in   vdd 0 sg13g2_buf_1
+xbyp_buf bypass   byp_in  vdd 0 sg13g2_buf_1
+xhld_buf hold     hold_in vdd 0 sg13g2_buf_1
 
-* ---------------------------------------------------------------- tuning input
-vctrl  vctrl 0 0.6
-rctrl  vctrl vctrl_int 10k
-cctrl  vctrl_int 0 20p
-
-* ---------------------------------------------------------------- band bits
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -37,35 +33,41 @@ xdrv1  b1 band1_in vdd 0 sg13g2_buf_1
 xdrv2  b2 band2_in vdd 0 sg13g2_buf_1
 xdrv3  b3 band3_in vdd 0 sg13g2_buf_1
 
+* ---------------------------------------------------------------- bias path and tuning input
+xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
+xfilter vbias_raw vbias bypass en 0 bias_filter
+xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
+vctrl   vctrl_src 0 0.3
+rctrl   vctrl_src vctrl 10k
+cctrl   vctrl 0 20p
+xload2  ibias_div2 ibias_div2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xload3  ibias_conv ibias_conv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+
 * ---------------------------------------------------------------- oscillator
 xvco vdd 0 vbias vctrl_int b0 b1 b2 b3 buf_p buf_n vco
 
-* A 30 ps current kick across the tank starts it near its final swing, so
-* every point settles within 2 ns.
-ikick xvco.d_p xvco.d_n dc 0 pulse(0 4m 10p 10p 10p 30p 1)
+* A 30 ps kick starts every point near its own swing, so the read window opens
+* at 3 ns. The envelope check below decides whether the point oscillates.
+ikick xvco.d_p xvco.d_n dc 0 pulse(0 1m 10p 10p 10p 30p 1)
 
 * Noise input across the tank: .noise refers every source to this current.
 itank xvco.d_p xvco.d_n dc 0 ac 1
 
-* ---------------------------------------------------------------- buffer load
-* The buffer reference takes 20 uA from a source through 100 kohm.
-vibias ibias_src 0 2.45
-ribias ibias_src ibias 100k
-xbuf   buf_p buf_n out_p out_n lo_p lo_n ibias vdd 0 cml_buffer
-clo_p  lo_p 0 30f
-clo_n  lo_n 0 30f
-cout_p out_p 0 20f
-cout_n out_n 0 20f
+* ---------------------------------------------------------------- buffer and first divider
+xbuf  buf_p buf_n out_p out_n lo_p lo_n ibias_buf vdd 0 cml_buffer
+clo_p lo_p 0 30f
+clo_n lo_n 0 30f
+xdiv  out_p out_n div_p div_n ibias_div1 vdd 0 cml_div2
 
 * ---------------------------------------------------------------- winding Q
 * T1 drain winding alone, driven end to end with the gate winding open.
-vwind  wind_a 0 dc 0 ac 1
-xwind  wind_a 0 wind_ct wind_gp wind_gn 0 xfmr_t1
+vwind wind_a 0 dc 0 ac 1
+xwind wind_a 0 wind_ct wind_gp wind_gn 0 xfmr_t1
 
 .control
 set num_threads=1
 option noinit
-save vdd vwind#branch xvco.d_p xvco.d_n b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd vwind#branch buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 * ---------------------------------------------------------------- winding Q
 ac lin 1 10G 10G
@@ -74,12 +76,17 @@ let winding_q = imag(wind_z)/real(wind_z)
 echo "winding_q = $&winding_q"
 
 * ---------------------------------------------------------------- sweep
+* Each row of tuning.txt: code, Vctrl (0.6 marks the hold point, where
+* vctrl_hold drives vctrl_int), frequency, and the buffer input swing over the
+* first and the last nanosecond of the 3 to 6 ns read window.
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
 shell rm -f tuning.txt
 set gs_peak = -10
 set gd_peak = -10
+set hold_least = 10
+set hold_most = -10
 set failures = 0
 foreach bit3 0 1
 foreach bit2 0 1
@@ -101,20 +108,39 @@ foreach bit0 0 1
     alter vband1 dc = $level1
     alter vband2 dc = $level2
     alter vband3 dc = $level3
-    alter vctrl dc = $control
-    tran 2p 3n 0 2p
+    if $control = 0.6
+      alter vhld_src dc = $supply
+    else
+      alter vhld_src dc = 0
+      alter vctrl dc = $control
+    end
+    tran 2p 6n 0 2p
     let code = 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
-    let tank = v(xvco.d_p) - v(xvco.d_n)
+    let tank = v(buf_p) - v(buf_n)
     let edge_a = -1
     let edge_b = -1
-    meas tran edge_a when tank=0 rise=1 from=2n
-    meas tran edge_b when tank=0 rise=7 from=2n
-    if edge_b > edge_a and edge_a > 0
-      let freq = 6/(edge_b - edge_a)
-      echo "$&code $control $&freq" >> tuning.txt
+    let swing_start = -1
+    let swing_end = -1
+    meas tran edge_a when tank=0 rise=1 from=3n
+    meas tran edge_b when tank=0 rise=25 from=3n
+    meas tran swing_start pp tank from=3n to=4n
+    meas tran swing_end pp tank from=5n to=6n
+    if edge_b > edge_a and edge_a > 0 and swing_end > 0
+      let freq = 24/(edge_b - edge_a)
+      echo "$&code $control $&freq $&swing_start $&swing_end" >> tuning.txt
     else
       let count = $failures + 1
       set failures = "$&count"
+    end
+    if $control = 0.6
+      let held = -1
+      meas tran held avg v(vctrl_int) from=3n to=6n
+      if held < $hold_least
+        set hold_least = "$&held"
+      end
+      if held > $hold_most
+        set hold_most = "$&held"
+      end
     end
 
     * open switches, both bank nodes
@@ -131,10 +157,10 @@ foreach bit0 0 1
         let peak_gs_n = -10
         let peak_gd_p = -10
         let peak_gd_n = -10
-        meas tran peak_gs_p max gs_p from=2n
-        meas tran peak_gs_n max gs_n from=2n
-        meas tran peak_gd_p max gd_p from=2n
-        meas tran peak_gd_n max gd_n from=2n
+        meas tran peak_gs_p max gs_p from=3n
+        meas tran peak_gs_n max gs_n from=3n
+        meas tran peak_gd_p max gd_p from=3n
+        meas tran peak_gd_n max gd_n from=3n
         if peak_gs_p > $gs_peak
           set gs_peak = "$&peak_gs_p"
         end
@@ -161,6 +187,10 @@ if $failures = 0 and $gs_peak > -10 and $gd_peak > -10
   echo "open_switch_vgs_v = $gs_peak"
   echo "open_switch_vgd_v = $gd_peak"
 end
+if $failures = 0 and $hold_least > 0.1
+  echo "tuning_hold_low_v = $hold_least"
+  echo "tuning_hold_high_v = $hold_most"
+end
 
 * ---------------------------------------------------------------- tank noise
 * Band 8 at the hold voltage. The operating point is the oscillator at rest,
@@ -170,12 +200,14 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
 alter vband3 dc = $supply
-alter vctrl dc = 0.6
+alter vhld_src dc = $supply
 op
 noise v(xvco.d_p, xvco.d_n) itank lin 1 10G 10G
 let tank_noise = 1e12*inoise_spectrum
 if tank_noise > 0
   echo "tank_noise_pa_rthz = $&tank_noise"
 end
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

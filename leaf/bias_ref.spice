@@ -11,27 +11,27 @@ XMI4 bypassb bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p
 XMN1 vn vn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit diode, long enough to match
 XMN2 vp vn ns vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; four units, gm set by XR1
 XR1 ns vss vss rppd w=1u l=20u m=1 b=0 ; 5.2 kohm, 20 uA per branch at tt
-XMP1 vn vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; unit mirror, 20 uA, short for a fast gate line
-XMP2 vp vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; unit mirror diode
+XMP1 vn vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; unit mirror, 20 uA, wide for a low Vdsat so the replica feed keeps its headroom at 1.08 V
+XMP2 vp vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; unit mirror diode
 * output mirrors
-XMO1 ibias_buf vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; one unit, 20 uA
-XMO2 ibias_div1 vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; one unit, 20 uA
-XMO3 ibias_div2 vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; one unit, 20 uA
-XMO4 ibias_conv vp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; one unit, 20 uA
+XMO1 ibias_buf vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; one unit, 20 uA
+XMO2 ibias_div1 vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; one unit, 20 uA
+XMO3 ibias_div2 vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; one unit, 20 uA
+XMO4 ibias_conv vp vdd vdd sg13_lv_pmos w=36u l=0.4u ng=24 m=1 ; one unit, 20 uA
 * core replica
-XMR1 vbias_raw vp vdd vdd sg13_lv_pmos w=9u l=0.3u ng=6 m=1 as=2.16p ad=1.71p ps=14.88u pd=11.28u ; 1.5 units, 30 uA
+XMR1 vbias_raw vp vdd vdd sg13_lv_pmos w=54u l=0.4u ng=36 m=1 ; 1.5 units, 30 uA, Vds 95 mV above Vdsat at ss_hot
 XMR2 vbias_raw vbias_raw rs vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; core device over 50
-XR2 rs rf vss rppd w=0.5u l=20u m=1 b=0 ; 10.4 kohm, vbias 0.99 V at tt and 0.91 V at ss_cold, 60 mV over the core's start
+XR2 rs rf vss rhigh w=1u l=2.1u m=1 b=0 ; 3.8 kohm, rhigh against the rppd rdeg, so its -2300 ppm/K and wider spread lift the core current at slow and cold
 XMR3 rf en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; foot, same density as XMW4
 * wake leg
 XMW1 wg bypass vp vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gate switch, wide because both halves are weak at mid-rail
 XMW5 wg bypassb vp vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gate switch, no series drop in the feed
 XMW6 wg bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; feed off outside the bypass
-XMW2 vbias_raw wg vdd vdd sg13_lv_pmos w=27u l=0.3u ng=18 m=1 as=5.58p ad=5.13p ps=37.44u pd=33.84u ; 4.5 units, 90 uA
+XMW2 vbias_raw wg vdd vdd sg13_lv_pmos w=162u l=0.4u ng=108 m=1 ; 4.5 units, 90 uA
 XMW3 vbias_raw vbias_raw ws vss sg13_lv_nmos w=2.4u l=0.13u ng=3 m=1 as=0.576p ad=0.576p ps=4.64u pd=4.64u ; three replicas in parallel
-XR3a ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, one of three in parallel
-XR3b ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, two of three in parallel
-XR3c ws wf vss rppd w=0.5u l=20u m=1 b=0 ; a copy of XR2, three of three in parallel
+XR3a ws wf vss rhigh w=1u l=2.1u m=1 b=0 ; a copy of XR2, one of three in parallel
+XR3b ws wf vss rhigh w=1u l=2.1u m=1 b=0 ; a copy of XR2, two of three in parallel
+XR3c ws wf vss rhigh w=1u l=2.1u m=1 b=0 ; a copy of XR2, three of three in parallel
 XMW4 wf bypass vss vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; foot, three times XMR3
 * enable pulls
 XME1 vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror gates to vdd

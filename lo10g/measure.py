@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # measure.py  Figures from the benches' waveform and sweep files
 # ------------------------------------------------------------------------------
-"""Run as `python3 -m lo10g.measure tuning|chain` in the bench's run folder
+"""Run as `python3 -m lo10g.measure tuning|swing|chain` in the bench's run folder
 ($SIGNOFF_DIR); prints `name = number` lines and exits non-zero on bad input."""
 import math
 import os
@@ -18,6 +18,12 @@ CHAIN_RATIO  = 32
 # row's 400 mVpp and far above the seeded noise, so a wake time is never read
 # off noise.
 OSCILLATING_VPP = 0.05
+# A tuning point counts only while it oscillates: its buffer input swing at the
+# end of the read window must reach this floor and may have fallen by at most
+# this share from the start of the window. A kicked tank that rings down falls
+# by far more; the sampling error of the swing at 2 ps steps is about 0.2%.
+SUSTAINED_VPP = 0.1
+SUSTAINED_FALL = 0.02
 
 
 class MeasureError(Exception):
@@ -186,14 +192,36 @@ def tuning_figures(points):
     return figures
 
 
+def sustained(swing_start, swing_end):
+    return swing_end >= SUSTAINED_VPP and swing_end >= (1 - SUSTAINED_FALL) * swing_start
+
+
 def tuning_main(folder):
-    rows = read_columns(Path(folder) / "tuning.txt", 3)
-    points = {}
-    for code, vctrl, hertz in rows:
-        if hertz <= 0 or code != int(code):
+    """Figures of a tuning run. A point that does not sustain its oscillation
+    covers nothing: the coverage figure is then withheld, so its row fails, and
+    the margin of the live points alone is printed beside it."""
+    rows = read_columns(Path(folder) / "tuning.txt", 5)
+    points, dead = {}, []
+    for code, vctrl, hertz, swing_start, swing_end in rows:
+        if hertz <= 0 or code != int(code) or swing_start < 0 or swing_end < 0:
             raise MeasureError(f"bad tuning point: {code:g} {vctrl:g} {hertz:g}")
-        points[(int(code), round(vctrl, 3))] = hertz
-    return tuning_figures(points)
+        key = (int(code), round(vctrl, 3))
+        if sustained(swing_start, swing_end):
+            points[key] = hertz
+        else:
+            dead.append(f"code {key[0]} at Vctrl {key[1]:g} V ({swing_start * 1e3:.3g} to {swing_end * 1e3:.3g} mVpp)")
+    missing = []
+    figures = {"dead_points": len(dead)}
+    if dead:
+        missing.append("coverage: no sustained oscillation at " + ", ".join(dead))
+        live_codes = {code for code, _ in points
+                      if all((code, vctrl) in points for vctrl in (VCTRL_LOW, VCTRL_HOLD, VCTRL_HIGH))}
+        live = {key: hertz for key, hertz in points.items() if key[0] in live_codes}
+        if live:
+            figures["coverage_live_margin_mhz"] = coverage_margin(band_ranges(live)) / 1e6
+        return figures, missing
+    figures.update(tuning_figures(points))
+    return figures, missing
 
 
 # ---------------------------------------------------------------- chain
@@ -239,11 +267,64 @@ def chain_main(folder):
     return chain_figures(time, tank, divided, enable, vdd)
 
 
+# ---------------------------------------------------------------- swing
+SETTLED_WINDOW = 5e-9
+SETTLED_DRIFT  = 0.01
+
+
+def swing_case(time, tank, enable, vdd):
+    """Settled swing and wake of one case woken from en. The swing is the mean
+    cycle amplitude of the last 5 ns, which must be within 1% of the 5 ns
+    before it."""
+    enable_edges = crossings(time, enable, vdd / 2)
+    if not enable_edges:
+        raise MeasureError("en never rises")
+    tank_edges = crossings(time, tank, 0.0)
+    if len(tank_edges) < 10:
+        raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
+    end = time[-1]
+    cycles = cycle_amplitudes(time, tank, tank_edges)
+    final = mean_amplitude(cycles, end - SETTLED_WINDOW, end)
+    if final < OSCILLATING_VPP:
+        raise MeasureError(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
+    earlier = mean_amplitude(cycles, end - 2 * SETTLED_WINDOW, end - SETTLED_WINDOW)
+    if abs(final - earlier) > SETTLED_DRIFT * final:
+        raise MeasureError(f"the swing has not settled: {earlier * 1e3:.4g} then {final * 1e3:.4g} mVpp")
+    return final, settle_time(cycles, final) - enable_edges[0]
+
+
+def swing_main(folder):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    files = sorted(Path(folder).glob("swing_*.txt"))
+    if not files:
+        raise MeasureError(f"{folder}: no swing_*.txt")
+    figures, missing, swings, wakes = {}, [], [], []
+    for path in files:
+        case = path.stem[len("swing_"):]
+        time, (tank, enable) = read_wrdata(path, 2)
+        try:
+            swing, wake = swing_case(time, tank, enable, vdd)
+        except MeasureError as error:
+            missing.append(f"case {case}: {error}")
+            continue
+        label = case.replace(".", "")
+        figures[f"swing_mv_{label}"] = swing * 1e3
+        figures[f"wake_ns_{label}"] = wake * 1e9
+        swings.append(swing)
+        wakes.append(wake)
+    if not missing:
+        figures["vpp_diff_mv"] = min(swings) * 1e3
+        figures["wake_all_ns"] = max(wakes) * 1e9
+    return figures, missing
+
+
 # ---------------------------------------------------------------- command
 def main(argv):
-    commands = {"tuning": tuning_main, "chain": chain_main}
+    commands = {"tuning": tuning_main, "swing": swing_main, "chain": chain_main}
     if len(argv) != 2 or argv[1] not in commands:
-        sys.exit("usage: python3 -m lo10g.measure tuning|chain")
+        sys.exit("usage: python3 -m lo10g.measure tuning|swing|chain")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = commands[argv[1]](folder)

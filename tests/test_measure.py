@@ -182,10 +182,101 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert "no such file" in result.stderr
 
 
+def tuning_file(path, points, swings=None):
+    swings = swings or {}
+    lines = [f"{code} {vctrl} {hertz} " + "{} {}".format(*swings.get((code, vctrl), (0.8, 0.8)))
+             for (code, vctrl), hertz in points.items()]
+    (path / "tuning.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_command(name, folder, **environment):
+    return subprocess.run([sys.executable, "-m", "lo10g.measure", name], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin", **environment},
+                          capture_output=True, text=True)
+
+
 def test_command_prints_figures(tmp_path):
-    lines = [f"{code} {vctrl} {hertz}" for (code, vctrl), hertz in sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9]).items()]
-    (tmp_path / "tuning.txt").write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, "-m", "lo10g.measure", "tuning"], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True, check=True)
+    tuning_file(tmp_path, sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9]))
+    result = run_command("tuning", tmp_path)
+    assert result.returncode == 0, result.stderr
     assert "coverage_margin_mhz = " in result.stdout
+    assert "dead_points = 0" in result.stdout
+
+
+# ---------------------------------------------------------------- sustained oscillation
+def test_sustained_needs_the_floor_and_a_flat_envelope():
+    assert measure.sustained(0.8, 0.8)
+    assert measure.sustained(0.5, 0.52)
+    assert not measure.sustained(0.8, 0.7)
+    assert not measure.sustained(0.09, 0.095)
+
+
+def test_ringing_point_withholds_coverage(tmp_path):
+    points = sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9])
+    tuning_file(tmp_path, points, {(6, 0.3): (0.6, 0.4)})
+    result = run_command("tuning", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "coverage_margin_mhz" not in result.stdout.replace("coverage_live_margin_mhz", "")
+    assert "dead_points = 1" in result.stdout
+    assert "code 6 at Vctrl 0.3 V" in result.stderr
+
+
+# ---------------------------------------------------------------- swing and wake
+def wrdata_file(path, time, columns):
+    rows = []
+    for index, stamp in enumerate(time):
+        rows.append(" ".join([f"{stamp:.9e}"] + [f"{column[index]:.9e}" for column in columns]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def woken_tank(amplitude, rise, stop=60e-9, step=2e-12):
+    """Tank that starts 1 ns after en and grows as 1 - exp(-t/rise)."""
+    def tank(t):
+        if t < 1e-9:
+            return 0.0
+        return amplitude * (1 - math.exp(-(t - 1e-9) / rise)) * math.sin(2 * math.pi * 10e9 * t)
+    time, value = sampled(tank, stop, step)
+    enable = [0.0 if t < 0.5e-9 else 1.2 for t in time]
+    return time, value, enable
+
+
+def test_swing_case_reads_amplitude_and_wake():
+    time, tank, enable = woken_tank(0.25, 4e-9)
+    swing, wake = measure.swing_case(time, tank, enable, 1.2)
+    assert swing == pytest.approx(0.5, rel=0.01)
+    # 90% of the final amplitude at 1 ns + rise * ln(10), from en at 0.5 ns
+    assert wake == pytest.approx(0.5e-9 + 4e-9 * math.log(10), abs=0.3e-9)
+
+
+def test_unsettled_swing_fails():
+    time, tank, enable = woken_tank(0.25, 20e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.swing_case(time, tank, enable, 1.2)
+
+
+def test_swing_command_withholds_the_row_on_a_dead_case(tmp_path):
+    time, tank, enable = woken_tank(0.25, 4e-9)
+    wrdata_file(tmp_path / "swing_0_0.3.txt", time, [tank, enable])
+    wrdata_file(tmp_path / "swing_15_0.9.txt", time, [[0.0 for _ in time], enable])
+    result = run_command("swing", tmp_path, SIGNOFF_VDD="1.2")
+    assert result.returncode == 0, result.stderr
+    assert "swing_mv_0_03 = " in result.stdout
+    assert "vpp_diff_mv" not in result.stdout
+    assert "wake_all_ns" not in result.stdout
+    assert "case 15_0.9" in result.stderr
+
+
+def test_swing_command_prints_the_least_swing_and_latest_wake(tmp_path):
+    for name, amplitude, rise in (("0_0.3", 0.25, 4e-9), ("15_0.9", 0.22, 6e-9)):
+        time, tank, enable = woken_tank(amplitude, rise)
+        wrdata_file(tmp_path / f"swing_{name}.txt", time, [tank, enable])
+    result = run_command("swing", tmp_path, SIGNOFF_VDD="1.2")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["vpp_diff_mv"]) == pytest.approx(440, rel=0.01)
+    assert float(figures["wake_all_ns"]) == pytest.approx(0.5 + 6 * math.log(10), abs=0.3)
+
+
+def test_swing_needs_the_supply(tmp_path):
+    result = run_command("swing", tmp_path)
+    assert result.returncode != 0

@@ -63,57 +63,57 @@ format="@spiceprefix@name @pinlist vss rppd w=1u l=20u m=1 b=0"}
 C {lab_pin.sym} 0 930 0 0 {name=l6_55 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 0 990 0 0 {name=l6_56 sig_type=std_logic lab=vss}
 T {5.2 kohm, 20 uA per branch at tt} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 20 1150 0 1 {name=l7_59 sig_type=std_logic lab=vn}
 C {lab_pin.sym} -20 1120 0 0 {name=l7_60 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 1090 0 1 {name=l7_61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1120 0 1 {name=l7_62 sig_type=std_logic lab=vdd}
-T {unit mirror, 20 uA, short for a fast gate line} 60 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+T {unit mirror, 20 uA, wide for a low Vdsat so the replica feed keeps its headroom at 1.08 V} 60 1100 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 20 1310 0 1 {name=l8_65 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -20 1280 0 0 {name=l8_66 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 1250 0 1 {name=l8_67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1280 0 1 {name=l8_68 sig_type=std_logic lab=vdd}
 T {unit mirror diode} 60 1260 0 0 0.18 0.18 {}
 T {output mirrors} -80 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MO1 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MO1 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 20 1470 0 1 {name=l9_72 sig_type=std_logic lab=ibias_buf}
 C {lab_pin.sym} -20 1440 0 0 {name=l9_73 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 1410 0 1 {name=l9_74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1440 0 1 {name=l9_75 sig_type=std_logic lab=vdd}
 T {one unit, 20 uA} 60 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MO2 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MO2 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 540 30 0 1 {name=l10_78 sig_type=std_logic lab=ibias_div1}
 C {lab_pin.sym} 500 0 0 0 {name=l10_79 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 -30 0 1 {name=l10_80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l10_81 sig_type=std_logic lab=vdd}
 T {one unit, 20 uA} 580 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=MO3 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=MO3 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 540 190 0 1 {name=l11_84 sig_type=std_logic lab=ibias_div2}
 C {lab_pin.sym} 500 160 0 0 {name=l11_85 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 130 0 1 {name=l11_86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 160 0 1 {name=l11_87 sig_type=std_logic lab=vdd}
 T {one unit, 20 uA} 580 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=MO4 model=sg13_lv_pmos spiceprefix=X w=6u l=0.3u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=6u l=0.3u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=MO4 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
 C {lab_pin.sym} 540 350 0 1 {name=l12_90 sig_type=std_logic lab=ibias_conv}
 C {lab_pin.sym} 500 320 0 0 {name=l12_91 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 290 0 1 {name=l12_92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 320 0 1 {name=l12_93 sig_type=std_logic lab=vdd}
 T {one unit, 20 uA} 580 300 0 0 0.18 0.18 {}
 T {core replica} 440 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=MR1 model=sg13_lv_pmos spiceprefix=X w=9u l=0.3u ng=6 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=9u l=0.3u ng=6 m=1 as=2.16p ad=1.71p ps=14.88u pd=11.28u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=MR1 model=sg13_lv_pmos spiceprefix=X w=54u l=0.4u ng=36 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=54u l=0.4u ng=36 m=1"}
 C {lab_pin.sym} 540 510 0 1 {name=l13_97 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 500 480 0 0 {name=l13_98 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 450 0 1 {name=l13_99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 480 0 1 {name=l13_100 sig_type=std_logic lab=vdd}
-T {1.5 units, 30 uA} 580 460 0 0 0.18 0.18 {}
+T {1.5 units, 30 uA, Vds 95 mV above Vdsat at ss_hot} 580 460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MR2 model=sg13_lv_nmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u"}
 C {lab_pin.sym} 540 610 0 1 {name=l14_103 sig_type=std_logic lab=vbias_raw}
@@ -121,11 +121,11 @@ C {lab_pin.sym} 500 640 0 0 {name=l14_104 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 540 670 0 1 {name=l14_105 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 540 640 0 1 {name=l14_106 sig_type=std_logic lab=vss}
 T {core device over 50} 580 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=R2 model=rppd spiceprefix=X w=0.5u l=20u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
+C {sg13g2_pr/rhigh.sym} 520 800 0 0 {name=R2 model=rhigh spiceprefix=X w=1u l=2.1u m=1
+format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
 C {lab_pin.sym} 520 770 0 0 {name=l15_109 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 520 830 0 0 {name=l15_110 sig_type=std_logic lab=rf}
-T {10.4 kohm, vbias 0.99 V at tt and 0.91 V at ss_cold, 60 mV over the core's start} 580 780 0 0 0.18 0.18 {}
+T {3.8 kohm, rhigh against the rppd rdeg, so its -2300 ppm/K and wider spread lift the core current at slow and cold} 580 780 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=MR3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1
 format="@spiceprefix@name @pinlist sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {lab_pin.sym} 540 930 0 1 {name=l16_113 sig_type=std_logic lab=rf}
@@ -155,8 +155,8 @@ C {lab_pin.sym} 500 1440 0 0 {name=l19_133 sig_type=std_logic lab=bypass}
 C {lab_pin.sym} 540 1410 0 1 {name=l19_134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1440 0 1 {name=l19_135 sig_type=std_logic lab=vdd}
 T {feed off outside the bypass} 580 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MW2 model=sg13_lv_pmos spiceprefix=X w=27u l=0.3u ng=18 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=27u l=0.3u ng=18 m=1 as=5.58p ad=5.13p ps=37.44u pd=33.84u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MW2 model=sg13_lv_pmos spiceprefix=X w=162u l=0.4u ng=108 m=1
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=162u l=0.4u ng=108 m=1"}
 C {lab_pin.sym} 1060 30 0 1 {name=l20_138 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 1020 0 0 0 {name=l20_139 sig_type=std_logic lab=wg}
 C {lab_pin.sym} 1060 -30 0 1 {name=l20_140 sig_type=std_logic lab=vdd}
@@ -169,18 +169,18 @@ C {lab_pin.sym} 1020 160 0 0 {name=l21_145 sig_type=std_logic lab=vbias_raw}
 C {lab_pin.sym} 1060 190 0 1 {name=l21_146 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1060 160 0 1 {name=l21_147 sig_type=std_logic lab=vss}
 T {three replicas in parallel} 1100 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 320 0 0 {name=R3a model=rppd spiceprefix=X w=0.5u l=20u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
+C {sg13g2_pr/rhigh.sym} 1040 320 0 0 {name=R3a model=rhigh spiceprefix=X w=1u l=2.1u m=1
+format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
 C {lab_pin.sym} 1040 290 0 0 {name=l22_150 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 350 0 0 {name=l22_151 sig_type=std_logic lab=wf}
 T {a copy of XR2, one of three in parallel} 1100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 480 0 0 {name=R3b model=rppd spiceprefix=X w=0.5u l=20u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
+C {sg13g2_pr/rhigh.sym} 1040 480 0 0 {name=R3b model=rhigh spiceprefix=X w=1u l=2.1u m=1
+format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
 C {lab_pin.sym} 1040 450 0 0 {name=l23_154 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 510 0 0 {name=l23_155 sig_type=std_logic lab=wf}
 T {a copy of XR2, two of three in parallel} 1100 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 640 0 0 {name=R3c model=rppd spiceprefix=X w=0.5u l=20u m=1
-format="@spiceprefix@name @pinlist vss rppd w=0.5u l=20u m=1 b=0"}
+C {sg13g2_pr/rhigh.sym} 1040 640 0 0 {name=R3c model=rhigh spiceprefix=X w=1u l=2.1u m=1
+format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
 C {lab_pin.sym} 1040 610 0 0 {name=l24_158 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 1040 670 0 0 {name=l24_159 sig_type=std_logic lab=wf}
 T {a copy of XR2, three of three in parallel} 1100 620 0 0 0.18 0.18 {}
