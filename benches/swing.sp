@@ -29,7 +29,9 @@ xdrv3  b3 band_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- bias path and tuning input
 xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-xfilter vbias_raw vbias bypass en 0 bias_filter
+xfilter vbias_raw vbias_filter bypass en 0 bias_filter
+* probe of the DC current that the core draws from the filtered bias
+vleak   vbias_filter vbias 0
 xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
 vctrl   vctrl_src 0 0.3
 rctrl   vctrl_src vctrl 10k
@@ -62,7 +64,7 @@ xdiv  out_p out_n div_p div_n ibias_div1 vdd 0 cml_div2
 set num_threads=1
 set wr_singlescale
 option noinit
-save vdd en buf_p buf_n vctrl_int b0 b1 b2 b3 vvco#branch xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd en vbias_raw vleak#branch @n.xfilter.xr1.nr1[r_dc] buf_p buf_n vctrl_int b0 b1 b2 b3 vvco#branch xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 op
 let supply_now = v(vdd)
@@ -71,11 +73,12 @@ set vgs_peak = -10
 set vgd_peak = -10
 set vds_peak = -10
 set failures = 0
+set offset_worst = 0
 shell rm -f swing_*.txt
 
 * ---------------------------------------------------------------- cases
 * Each case runs in 10 ns steps from 40 ns and ends once the swing of the last
-* 5 ns is within 1% of the 5 ns before it, or at 200 ns.
+* 5 ns is within 1% of the 5 ns before it, or at 160 ns, past the 150 ns wake limit.
 foreach code 0 15
   foreach control 0.3 0.9
 
@@ -85,7 +88,7 @@ foreach code 0 15
     alter vband dc = $&level
     alter vctrl dc = $control
     stop when time > 40n
-    tran 2p 200n 0 2p
+    tran 2p 160n 0 2p
     let flat = 0
     let step_end = 40n
     while flat = 0
@@ -99,7 +102,7 @@ foreach code 0 15
       if late > 0.05 and abs(late - early) < 0.01*late
         let flat = 1
       else
-        if step_end > 195n
+        if step_end > 155n
           let flat = 2
         else
           delete all
@@ -118,7 +121,32 @@ foreach code 0 15
     meas tran current avg vvco#branch from=settled_from to=settled_to
     let core_ma = 1000*current
     echo "case code $code vctrl $control: settled $&flat at $&step_end s, $&late V, core $&core_ma mA"
+    if $control = 0.3
+      echo "core_ma_{$code}_low = $&core_ma"
+    else
+      echo "core_ma_{$code}_high = $&core_ma"
+    end
     wrdata swing_{$code}_{$control}.txt tank v(en)
+
+    * The core's gate current flows through the filter resistor. Its drop is
+    * the offset that vbias settles to, long after this window.
+    let leak = 1e3
+    let reference = -1
+    let resistance = -1
+    meas tran leak avg vleak#branch from=settled_from to=settled_to
+    meas tran reference avg v(vbias_raw) from=settled_from to=settled_to
+    meas tran resistance avg @n.xfilter.xr1.nr1[r_dc] from=settled_from to=settled_to
+    if leak < 1 and reference > 0 and resistance > 0
+      let leak_na = 1e9*leak
+      let offset = -100*leak*resistance/reference
+      echo "case code $code vctrl $control: gate current $&leak_na nA, settled vbias offset $&offset %"
+      if abs(offset) > abs($offset_worst)
+        set offset_worst = "$&offset"
+      end
+    else
+      let count = $failures + 1
+      set failures = "$&count"
+    end
 
     * core pair, varactors and band switches, settled window
     foreach side p n
@@ -175,6 +203,9 @@ if $vgs_peak > -10 and $vgd_peak > -10 and $vds_peak > -10
   echo "core_vgs_peak_v = $vgs_peak"
   echo "core_vgd_peak_v = $vgd_peak"
   echo "core_vds_peak_v = $vds_peak"
+end
+if $failures = 0
+  echo "vbias_settled_offset_pct = $offset_worst"
 end
 echo
 shell sh $ROOT/tools/cpu_time.sh

@@ -67,7 +67,7 @@ xwind wind_a 0 wind_ct wind_gp wind_gn 0 xfmr_t1
 .control
 set num_threads=1
 option noinit
-save vdd vwind#branch buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd vbias_raw @n.xref.xmr1.nsg13_lv_pmos[vdss] vwind#branch buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 * ---------------------------------------------------------------- winding Q
 ac lin 1 10G 10G
@@ -78,10 +78,14 @@ echo "winding_q = $&winding_q"
 * ---------------------------------------------------------------- sweep
 * Each row of tuning.txt: code, Vctrl (0.6 marks the hold point, where
 * vctrl_hold drives vctrl_int), frequency, and the buffer input swing over the
-* first and the last nanosecond of the 3 to 6 ns read window.
+* first and the last half nanosecond of the 3 to 4.5 ns read window.
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
+
+* replica output device, Vds above Vdsat with the bias settled
+let ref_margin = 1000*(v(vdd) - v(vbias_raw) - @n.xref.xmr1.nsg13_lv_pmos[vdss])
+echo "ref_vds_margin_mv = $&ref_margin"
 shell rm -f tuning.txt
 set gs_peak = -10
 set gd_peak = -10
@@ -114,7 +118,7 @@ foreach bit0 0 1
       alter vhld_src dc = 0
       alter vctrl dc = $control
     end
-    tran 2p 6n 0 2p
+    tran 2p 4.5n 0 2p
     let code = 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
     let tank = v(buf_p) - v(buf_n)
     let edge_a = -1
@@ -122,11 +126,11 @@ foreach bit0 0 1
     let swing_start = -1
     let swing_end = -1
     meas tran edge_a when tank=0 rise=1 from=3n
-    meas tran edge_b when tank=0 rise=25 from=3n
-    meas tran swing_start pp tank from=3n to=4n
-    meas tran swing_end pp tank from=5n to=6n
+    meas tran edge_b when tank=0 rise=12 from=3n
+    meas tran swing_start pp tank from=3n to=3.5n
+    meas tran swing_end pp tank from=4n to=4.5n
     if edge_b > edge_a and edge_a > 0 and swing_end > 0
-      let freq = 24/(edge_b - edge_a)
+      let freq = 11/(edge_b - edge_a)
       echo "$&code $control $&freq $&swing_start $&swing_end" >> tuning.txt
     else
       let count = $failures + 1
@@ -134,7 +138,7 @@ foreach bit0 0 1
     end
     if $control = 0.6
       let held = -1
-      meas tran held avg v(vctrl_int) from=3n to=6n
+      meas tran held avg v(vctrl_int) from=3n to=4.5n
       if held < $hold_least
         set hold_least = "$&held"
       end

@@ -158,3 +158,59 @@ of the project's own configuration.
        to 0.6 V +- 20 mV at every corner.
      - rows hold_voltage, hold_isolation, hold_isolation_high
      - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. Passing the measured hold voltage to the model waits for the model.
+
+3. Plan change: core bias, varactor and band unit
+=================================================
+
+On the real bias path the first landing's core current followed the
+reference from 1.74 mA at ss_cold to 4.83 mA at ff_cold. Band 15 did not start
+at ss_cold, the gate-drain peak reached 1.62 V at ff_cold, and the hold
+voltage sat on the flat part of the varactor curve at the slow corner. The
+changes below alter the blocks and budgets of the architecture. Each was
+written here before it was taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 28
+
+   * - Item
+     - Architecture
+     - Change
+     - Reason
+   * - T1 drain centre tap
+     - To VDD.
+     - To VDD through rfeed, 90 ohm of rppd (w 20 um, l 7 um).
+     - Its drop grows with the core current, so the drain swing and the
+       gate-drain peak stop growing at ff_cold while ss_cold keeps its
+       headroom.
+   * - rdeg
+     - About 50 ohm of rppd.
+     - 40 ohm of rppd (w 10 um, l 1.45 um). The sources sit near 0.13 V.
+     - A smaller source lift lets the gate bias stay below 0.85 V at the slow
+       corners, where the replica's output device has little Vds.
+   * - Core replica in bias_ref
+     - Core device over 50 on an rppd copy of rdeg, fed by one mirror unit.
+     - Core device over 50 on 3.8 kohm of rhigh, fed by 1.5 mirror units
+       (30 uA). The mirror units are 36 um by 0.4 um for a low Vdsat. The
+       wake leg is 4.5 units (90 uA).
+     - rhigh has a larger negative temperature coefficient and spread than the
+       rppd rdeg, so the core current is lifted at slow and cold and held back
+       at fast and cold.
+   * - Source varactor
+     - One thin-oxide inversion varactor per side.
+     - A thin-oxide sg13_lv_nmos (24 um by 1 um, 8 fingers) and a
+       thick-oxide sg13_hv_nmos (48 um by 1 um, 16 fingers) in parallel per
+       side, gates on vctrl_int, channels on the source.
+     - The thin device steps near Vctrl 0.45 V and the thick one near 0.8 V,
+       so the pair puts the 0.6 V hold in the middle of the curve at every
+       corner. With the thin device alone the room below the hold was under
+       2% at ss_cold and ff_cold.
+   * - Band unit
+     - cap_cmim units, about 1% step.
+     - 2.3 um units (about 9 fF), bits of 1, 2, 4 and 8 units as before.
+     - The step at code 0 was 1.25% at tt and 1.38% at ss_cold against
+       1.2%.
+   * - Core current budget
+     - 3.0 mA average while oscillating at tt.
+     - Unchanged. The swing bench prints the core current of every case.
+     -

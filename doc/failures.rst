@@ -56,6 +56,52 @@ and view that showed them.
    gate winding brought the peak to 1.537 V, which still misses. A 70 pH gate
    winding reached 1.511 V but cost the ss_cold swing row. This is still open.
 
+1.9 Core current followed the reference over corners
+   On the real bias path the core drew 1.74 mA at ss_cold and 4.83 mA at
+   ff_cold (band 8), because the replica resistor was rppd like rdeg and the
+   beta-multiplier current falls at slow and cold. The replica now uses rhigh,
+   whose larger spread and negative temperature coefficient lift the slow
+   cold current, rdeg went from 130 to 40 ohm, and the drain centre tap is fed
+   through 90 ohm (rfeed), whose drop holds the drain swing at ff_cold.
+
+1.10 Hold on the flat part of the varactor curve
+   With 40 ohm of rdeg the thin-oxide varactor stepped near Vctrl 0.45 V, so
+   the room below the hold fell to 1.98% at ss_cold and 1.33% at ff_cold (code
+   15, kicked tuning runs, schematic). A thick-oxide varactor in parallel
+   centred the curve, but see 1.11.
+
+1.11 Varactor Q of about 1 at 10 GHz
+   The 1 um varactors looked lossless in the quasi-static model. With the
+   kit's RF model (rfmode=1, channel delay and gate resistance) their Q is
+   about 1, and the core stopped oscillating at Vctrl 0.6 V and above at
+   ss_cold. The varactor is now 20 units of 6 um by 0.3 um per side in the RF
+   model. Small units keep the model's 40 ohm of gate resistance per instance
+   off the tank. The short channel also moved the step towards the hold, so
+   the thick-oxide varactor was dropped.
+
+1.12 Band step above 1.2%
+   With 2.6 um bank units the step from code 0 to 1 was 1.25% at tt and 1.38%
+   at ss_cold. 2.3 um units bring it to 1.07% at ss_cold and 0.89% at ff_cold
+   (tuning bench, schematic, before 1.11).
+
+1.13 Core-off band span below its row
+   The smaller bank unit drops the span of the core between T1 and T2 with the
+   core off to 7.75% at ff_cold against the project's 8.33%. While oscillating
+   the codes span about 14% at the hold voltage, and the unit that restores
+   8.33% breaks the band step. The row is listed as missed.
+
+1.14 Band alters silently ignored
+   The tuning and swing benches set the band drivers from a supply value read
+   after op. With vdd missing from the save list that value was empty, every
+   alter failed without an error, and every case ran at code 0. vdd is saved.
+
+1.15 Random current with a delay gave no noise
+   ngspice's trrandom with a delay gave no noise, and a step that was not a
+   whole multiple of the time step stopped the noise after a few nanoseconds.
+   Applied straight across the tank it forced tiny time steps at the en edge.
+   The noise source now starts at 0, runs through a 1 kohm and 5 fF RC, and is
+   gated on after en by a behavioural source.
+
 2. Bias reference and filter
 ============================
 

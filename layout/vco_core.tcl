@@ -8,12 +8,13 @@
 set core_w      40.0
 set core_l      0.13
 set core_ng     20
-set var_w       36.0
-set var_l       1.0
-set var_ng      12
+set var_w       120.0
+set var_l       0.3
+set var_ng      40
+set var_row_ng  10
 set c1_side     16.0
 set c2_side     15.0
-set unit_side   2.6
+set unit_side   2.3
 set trim_side   1.15
 set switch_w    {5.5 11.0 22.0 44.0}
 set switch_ng   {2 4 8 16}
@@ -127,12 +128,18 @@ foreach side {-1 1} {
 # core and C1, varactor and C2 near the axis, C1 outside.
 set c1_box   [expr {$c1_side + 1.2}]
 set c2_box   [expr {$c2_side + 1.2}]
+# The varactor is folded into rows of var_row_ng fingers.
 set var_y    -5.0
-set var_half [expr {$var_ng * ($var_l + 0.38) / 2.0 + 0.15}]
+set var_half [expr {$var_row_ng * ($var_l + 0.38) / 2.0 + 0.15}]
 set var_x    [expr {1.6 + $var_half}]
-set var_gate [expr {$var_y + $var_w / $var_ng / 2.0 + 0.22}]
+set var_fw   [expr {$var_w / $var_ng}]
+set var_rows {}
+for {set k 0} {$k < $var_ng / $var_row_ng} {incr k} {
+    lappend var_rows [expr {$var_y - 5.0 * $k}]
+}
+set var_low  [lindex $var_rows end]
 set c2_x     [expr {1.6 + $c2_box / 2.0}]
-set c2_y     [expr {$var_y - 3.1 - $c2_box / 2.0}]
+set c2_y     [expr {$var_low - 3.1 - $c2_box / 2.0}]
 set spine_d  [expr {$c2_x + $c2_side / 2.0 + 2.3}]
 set spine_s  [expr {$spine_d + 1.2}]
 set c1_in    [expr {$spine_s + 1.7}]
@@ -161,15 +168,20 @@ foreach side {-1 1} sfx {p n} {
     rect metal5 [m $side [expr {$c1_in+0.1}]] [expr {$c1_y-0.5}] [m $side [expr {$spine_s-0.2}]] [expr {$c1_y+0.5}]
     stack [m $side $spine_s] $c1_y 4 5
 
-    # source varactor: every strip to the source, gates to vctrl_int
-    place xv$sfx [m $side $var_x] $var_y sg13g2::sg13_lv_nmos w [expr {$var_w / $var_ng}] l $var_l nf $var_ng guard 0 conn_gates 1 viasrc 0 viadrn 0
-    for {set k 0} {$k <= $var_ng} {incr k} {
-        set x [expr {$var_x - $var_half + 0.15 + $k * ($var_l + 0.38)}]
-        stack [m $side $x] $var_y 1 3
-        if {$k < $var_ng} { square via2 [m $side [expr {$x + ($var_l + 0.38) / 2.0}]] $var_gate 0.2 }
+    # source varactors: every strip to the source, gates to vctrl_int
+    set row 0
+    foreach y $var_rows {
+        place xv$sfx$row [m $side $var_x] $y sg13g2::sg13_lv_nmos w $var_fw l $var_l nf $var_row_ng guard 0 conn_gates 1 viasrc 0 viadrn 0
+        set gate_y [expr {$y + $var_fw / 2.0 + 0.22}]
+        for {set k 0} {$k <= $var_row_ng} {incr k} {
+            set x [expr {$var_x - $var_half + 0.15 + $k * ($var_l + 0.38)}]
+            stack [m $side $x] $y 1 3
+            if {$k < $var_row_ng} { square via2 [m $side [expr {$x + ($var_l + 0.38) / 2.0}]] $gate_y 0.2 }
+        }
+        rect metal3 [m $side [expr {$var_x-$var_half}]] [expr {$y-0.11}] [m $side [expr {$spine_s+0.2}]] [expr {$y+0.11}]
+        stack [m $side $spine_s] $y 3 4
+        incr row
     }
-    rect metal3 [m $side [expr {$var_x-$var_half}]] [expr {$var_y-0.11}] [m $side [expr {$spine_s+0.2}]] [expr {$var_y+0.11}]
-    stack [m $side $spine_s] $var_y 3 4
 
     # C2: top plate to the source spine, bottom plates meet on the axis
     place xc2$sfx [m $side $c2_x] $c2_y sg13g2::cap_cmim w $c2_side l $c2_side
@@ -177,7 +189,14 @@ foreach side {-1 1} sfx {p n} {
     topvia [m $side $spine_s] [expr {$c2_y-5.3}]
     rect metal6 [m $side [expr {$c2_x+$c2_side/2.0-1.0}]] [expr {$c2_y-6.12}] [m $side $spine_s] [expr {$c2_y-4.48}]
 }
-rect metal3 [expr {-$var_x-$var_half+0.5}] [expr {$var_gate-0.11}] [expr {$var_x+$var_half-0.5}] [expr {$var_gate+0.11}]
+# gate lines of the rows, joined on the axis
+foreach y $var_rows {
+    set gate_y [expr {$y + $var_fw / 2.0 + 0.22}]
+    rect metal3 [expr {-$var_x-$var_half-0.3}] [expr {$gate_y-0.11}] [expr {$var_x+$var_half+0.3}] [expr {$gate_y+0.11}]
+    stack 0 $gate_y 3 4
+}
+set var_gate [expr {$var_y + $var_fw / 2.0 + 0.22}]
+rect metal4 -0.2 [expr {$var_low + $var_fw / 2.0 + 0.22}] 0.2 $var_gate
 pin vctrl_int metal3 0 $var_gate
 
 # ---------------------------------------------------------------- C2 node

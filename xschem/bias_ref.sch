@@ -4,246 +4,312 @@ K {}
 V {}
 S {}
 E {}
-T {bias_ref  (typed out by tools/typeset_schematic.py from leaf/bias_ref.spice)} 0 -260 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -200 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p1 lab=vss}
-C {iopin.sym} -300 -160 0 0 {name=p2 lab=en}
-C {iopin.sym} -300 -140 0 0 {name=p3 lab=bypass}
-C {iopin.sym} -300 -120 0 0 {name=p4 lab=vbias_raw}
-C {iopin.sym} -300 -100 0 0 {name=p5 lab=ibias_buf}
-C {iopin.sym} -300 -80 0 0 {name=p6 lab=ibias_div1}
-C {iopin.sym} -300 -60 0 0 {name=p7 lab=ibias_div2}
-C {iopin.sym} -300 -40 0 0 {name=p8 lab=ibias_conv}
-T {enable and bypass inverters} -80 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_18 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 0 0 0 {name=l0_19 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 30 0 1 {name=l0_20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l0_21 sig_type=std_logic lab=vss}
-T {drives three small gates} 60 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MI2 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 20 190 0 1 {name=l1_24 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 160 0 0 {name=l1_25 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 130 0 1 {name=l1_26 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 160 0 1 {name=l1_27 sig_type=std_logic lab=vdd}
-T {twice the nmos for mobility} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MI3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {lab_pin.sym} 20 290 0 1 {name=l2_30 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} -20 320 0 0 {name=l2_31 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 20 350 0 1 {name=l2_32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 320 0 1 {name=l2_33 sig_type=std_logic lab=vss}
-T {drives one switch gate} 60 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MI4 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 20 510 0 1 {name=l3_36 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} -20 480 0 0 {name=l3_37 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 20 450 0 1 {name=l3_38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 480 0 1 {name=l3_39 sig_type=std_logic lab=vdd}
-T {twice the nmos for mobility} 60 460 0 0 0.18 0.18 {}
-T {beta multiplier core} -80 570 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {lab_pin.sym} 20 610 0 1 {name=l4_43 sig_type=std_logic lab=vn}
-C {lab_pin.sym} -20 640 0 0 {name=l4_44 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 20 670 0 1 {name=l4_45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 640 0 1 {name=l4_46 sig_type=std_logic lab=vss}
-T {unit diode, long enough to match} 60 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=4 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=8u l=0.5u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u"}
-C {lab_pin.sym} 20 770 0 1 {name=l5_49 sig_type=std_logic lab=vp}
-C {lab_pin.sym} -20 800 0 0 {name=l5_50 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 20 830 0 1 {name=l5_51 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 20 800 0 1 {name=l5_52 sig_type=std_logic lab=vss}
-T {four units, gm set by XR1} 60 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R1 model=rppd spiceprefix=X w=1u l=20u m=1
-format="@spiceprefix@name @pinlist vss rppd w=1u l=20u m=1 b=0"}
-C {lab_pin.sym} 0 930 0 0 {name=l6_55 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 0 990 0 0 {name=l6_56 sig_type=std_logic lab=vss}
-T {5.2 kohm, 20 uA per branch at tt} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 20 1150 0 1 {name=l7_59 sig_type=std_logic lab=vn}
-C {lab_pin.sym} -20 1120 0 0 {name=l7_60 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 20 1090 0 1 {name=l7_61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1120 0 1 {name=l7_62 sig_type=std_logic lab=vdd}
-T {unit mirror, 20 uA, wide for a low Vdsat so the replica feed keeps its headroom at 1.08 V} 60 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 20 1310 0 1 {name=l8_65 sig_type=std_logic lab=vp}
-C {lab_pin.sym} -20 1280 0 0 {name=l8_66 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 20 1250 0 1 {name=l8_67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1280 0 1 {name=l8_68 sig_type=std_logic lab=vdd}
-T {unit mirror diode} 60 1260 0 0 0.18 0.18 {}
-T {output mirrors} -80 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MO1 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 20 1470 0 1 {name=l9_72 sig_type=std_logic lab=ibias_buf}
-C {lab_pin.sym} -20 1440 0 0 {name=l9_73 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 20 1410 0 1 {name=l9_74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1440 0 1 {name=l9_75 sig_type=std_logic lab=vdd}
-T {one unit, 20 uA} 60 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MO2 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 540 30 0 1 {name=l10_78 sig_type=std_logic lab=ibias_div1}
-C {lab_pin.sym} 500 0 0 0 {name=l10_79 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 -30 0 1 {name=l10_80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 0 0 1 {name=l10_81 sig_type=std_logic lab=vdd}
-T {one unit, 20 uA} 580 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=MO3 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 540 190 0 1 {name=l11_84 sig_type=std_logic lab=ibias_div2}
-C {lab_pin.sym} 500 160 0 0 {name=l11_85 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 130 0 1 {name=l11_86 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 160 0 1 {name=l11_87 sig_type=std_logic lab=vdd}
-T {one unit, 20 uA} 580 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=MO4 model=sg13_lv_pmos spiceprefix=X w=36u l=0.4u ng=24 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=36u l=0.4u ng=24 m=1"}
-C {lab_pin.sym} 540 350 0 1 {name=l12_90 sig_type=std_logic lab=ibias_conv}
-C {lab_pin.sym} 500 320 0 0 {name=l12_91 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 290 0 1 {name=l12_92 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 320 0 1 {name=l12_93 sig_type=std_logic lab=vdd}
-T {one unit, 20 uA} 580 300 0 0 0.18 0.18 {}
-T {core replica} 440 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=MR1 model=sg13_lv_pmos spiceprefix=X w=54u l=0.4u ng=36 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=54u l=0.4u ng=36 m=1"}
-C {lab_pin.sym} 540 510 0 1 {name=l13_97 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 500 480 0 0 {name=l13_98 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 450 0 1 {name=l13_99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 480 0 1 {name=l13_100 sig_type=std_logic lab=vdd}
-T {1.5 units, 30 uA, Vds 95 mV above Vdsat at ss_hot} 580 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MR2 model=sg13_lv_nmos spiceprefix=X w=0.8u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u"}
-C {lab_pin.sym} 540 610 0 1 {name=l14_103 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 500 640 0 0 {name=l14_104 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 540 670 0 1 {name=l14_105 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 540 640 0 1 {name=l14_106 sig_type=std_logic lab=vss}
-T {core device over 50} 580 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 520 800 0 0 {name=R2 model=rhigh spiceprefix=X w=1u l=2.1u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
-C {lab_pin.sym} 520 770 0 0 {name=l15_109 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 520 830 0 0 {name=l15_110 sig_type=std_logic lab=rf}
-T {3.8 kohm, rhigh against the rppd rdeg, so its -2300 ppm/K and wider spread lift the core current at slow and cold} 580 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 960 0 0 {name=MR3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
-C {lab_pin.sym} 540 930 0 1 {name=l16_113 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 500 960 0 0 {name=l16_114 sig_type=std_logic lab=en}
-C {lab_pin.sym} 540 990 0 1 {name=l16_115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 960 0 1 {name=l16_116 sig_type=std_logic lab=vss}
-T {foot, same density as XMW4} 580 940 0 0 0.18 0.18 {}
-T {wake leg} 440 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1120 0 0 {name=MW1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
-C {lab_pin.sym} 540 1090 0 1 {name=l17_120 sig_type=std_logic lab=wg}
-C {lab_pin.sym} 500 1120 0 0 {name=l17_121 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 540 1150 0 1 {name=l17_122 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 1120 0 1 {name=l17_123 sig_type=std_logic lab=vss}
-T {gate switch, wide because both halves are weak at mid-rail} 580 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1280 0 0 {name=MW5 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
-C {lab_pin.sym} 540 1310 0 1 {name=l18_126 sig_type=std_logic lab=wg}
-C {lab_pin.sym} 500 1280 0 0 {name=l18_127 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} 540 1250 0 1 {name=l18_128 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 540 1280 0 1 {name=l18_129 sig_type=std_logic lab=vdd}
-T {gate switch, no series drop in the feed} 580 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1440 0 0 {name=MW6 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 540 1470 0 1 {name=l19_132 sig_type=std_logic lab=wg}
-C {lab_pin.sym} 500 1440 0 0 {name=l19_133 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 540 1410 0 1 {name=l19_134 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 1440 0 1 {name=l19_135 sig_type=std_logic lab=vdd}
-T {feed off outside the bypass} 580 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MW2 model=sg13_lv_pmos spiceprefix=X w=162u l=0.4u ng=108 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=162u l=0.4u ng=108 m=1"}
-C {lab_pin.sym} 1060 30 0 1 {name=l20_138 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 1020 0 0 0 {name=l20_139 sig_type=std_logic lab=wg}
-C {lab_pin.sym} 1060 -30 0 1 {name=l20_140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 0 0 1 {name=l20_141 sig_type=std_logic lab=vdd}
-T {4.5 units, 90 uA} 1100 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MW3 model=sg13_lv_nmos spiceprefix=X w=2.4u l=0.13u ng=3 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=2.4u l=0.13u ng=3 m=1 as=0.576p ad=0.576p ps=4.64u pd=4.64u"}
-C {lab_pin.sym} 1060 130 0 1 {name=l21_144 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 1020 160 0 0 {name=l21_145 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 1060 190 0 1 {name=l21_146 sig_type=std_logic lab=ws}
-C {lab_pin.sym} 1060 160 0 1 {name=l21_147 sig_type=std_logic lab=vss}
-T {three replicas in parallel} 1100 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1040 320 0 0 {name=R3a model=rhigh spiceprefix=X w=1u l=2.1u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
-C {lab_pin.sym} 1040 290 0 0 {name=l22_150 sig_type=std_logic lab=ws}
-C {lab_pin.sym} 1040 350 0 0 {name=l22_151 sig_type=std_logic lab=wf}
-T {a copy of XR2, one of three in parallel} 1100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1040 480 0 0 {name=R3b model=rhigh spiceprefix=X w=1u l=2.1u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
-C {lab_pin.sym} 1040 450 0 0 {name=l23_154 sig_type=std_logic lab=ws}
-C {lab_pin.sym} 1040 510 0 0 {name=l23_155 sig_type=std_logic lab=wf}
-T {a copy of XR2, two of three in parallel} 1100 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1040 640 0 0 {name=R3c model=rhigh spiceprefix=X w=1u l=2.1u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=1u l=2.1u m=1 b=0"}
-C {lab_pin.sym} 1040 610 0 0 {name=l24_158 sig_type=std_logic lab=ws}
-C {lab_pin.sym} 1040 670 0 0 {name=l24_159 sig_type=std_logic lab=wf}
-T {a copy of XR2, three of three in parallel} 1100 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MW4 model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=6 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=12u l=0.13u ng=6 m=1 as=2.88p ad=2.28p ps=18.88u pd=14.28u"}
-C {lab_pin.sym} 1060 770 0 1 {name=l25_162 sig_type=std_logic lab=wf}
-C {lab_pin.sym} 1020 800 0 0 {name=l25_163 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1060 830 0 1 {name=l25_164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 800 0 1 {name=l25_165 sig_type=std_logic lab=vss}
-T {foot, three times XMR3} 1100 780 0 0 0.18 0.18 {}
-T {enable pulls} 960 890 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=ME1 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 990 0 1 {name=l26_169 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1020 960 0 0 {name=l26_170 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 930 0 1 {name=l26_171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 960 0 1 {name=l26_172 sig_type=std_logic lab=vdd}
-T {mirror gates to vdd} 1100 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1120 0 0 {name=ME2 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 1090 0 1 {name=l27_175 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1020 1120 0 0 {name=l27_176 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1150 0 1 {name=l27_177 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1120 0 1 {name=l27_178 sig_type=std_logic lab=vss}
-T {core gates to vss} 1100 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1280 0 0 {name=ME3 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {lab_pin.sym} 1060 1250 0 1 {name=l28_181 sig_type=std_logic lab=vbias_raw}
-C {lab_pin.sym} 1020 1280 0 0 {name=l28_182 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1310 0 1 {name=l28_183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1280 0 1 {name=l28_184 sig_type=std_logic lab=vss}
-T {bias output to vss} 1100 1260 0 0 0.18 0.18 {}
-T {start-up} 960 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1440 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=4u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=0.15u l=4u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
-C {lab_pin.sym} 1060 1470 0 1 {name=l29_188 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 1440 0 0 {name=l29_189 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1060 1410 0 1 {name=l29_190 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 1440 0 1 {name=l29_191 sig_type=std_logic lab=vdd}
-T {weak pull-up, well under 1 uA} 1100 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {lab_pin.sym} 1580 -30 0 1 {name=l30_194 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1540 0 0 0 {name=l30_195 sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1580 30 0 1 {name=l30_196 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 1 {name=l30_197 sig_type=std_logic lab=vss}
-T {sense, a copy of XMN1, sinks the branch current once vn rises} 1620 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 160 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=0.15u l=2u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.15u l=2u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
-C {lab_pin.sym} 1580 130 0 1 {name=l31_200 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1540 160 0 0 {name=l31_201 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1580 190 0 1 {name=l31_202 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 160 0 1 {name=l31_203 sig_type=std_logic lab=vss}
-T {weak, holds the kick off while disabled and leaves the en edge to XCS1} 1620 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 320 0 0 {name=MS4 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=2 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=2u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u"}
-C {lab_pin.sym} 1580 290 0 1 {name=l32_206 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1540 320 0 0 {name=l32_207 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1580 350 0 1 {name=l32_208 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 320 0 1 {name=l32_209 sig_type=std_logic lab=vss}
-T {kick, pulls the mirror gates down} 1620 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 480 0 0 {name=CS1 model=cap_cmim spiceprefix=X w=4u l=4u m=1
-format="@spiceprefix@name @pinlist cap_cmim w=4u l=4u m=1"}
-C {lab_pin.sym} 1560 450 0 0 {name=l33_212 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1560 510 0 0 {name=l33_213 sig_type=std_logic lab=kick}
-T {25 fF, lifts the kick on the en edge} 1620 460 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+bias_ref.sch  Beta-multiplier reference with core replica and wake leg
+------------------------------------------------------------------------------} -1640 -1120 0 0 0.4 0.4 {}
+T {enable and bypass inverters} -1500 -960 0 0 0.4 0.4 {}
+T {start-up and enable pulls} -880 -960 0 0 0.4 0.4 {}
+T {beta multiplier core} 300 -960 0 0 0.4 0.4 {}
+T {output mirrors} 760 -960 0 0 0.4 0.4 {}
+T {core replica} 1740 -960 0 0 0.4 0.4 {}
+T {wake leg} 2180 -960 0 0 0.4 0.4 {}
+
+N -1640 -880 3120 -880 {}
+N -1640 0 3120 0 {}
+
+N -1420 -830 -1420 -880 {}
+N -1420 -800 -1380 -800 {}
+N -1380 -800 -1380 -880 {}
+N -1420 -770 -1420 -150 {}
+N -1460 -800 -1480 -800 {}
+N -1480 -800 -1480 -120 {}
+N -1480 -120 -1460 -120 {}
+N -1420 -90 -1420 0 {}
+N -1420 -120 -1380 -120 {}
+N -1380 -120 -1380 0 {}
+N -1640 -460 -1480 -460 {}
+N -1420 -460 -1340 -460 {}
+
+N -1140 -830 -1140 -880 {}
+N -1140 -800 -1100 -800 {}
+N -1100 -800 -1100 -880 {}
+N -1140 -770 -1140 -150 {}
+N -1180 -800 -1200 -800 {}
+N -1200 -800 -1200 -120 {}
+N -1200 -120 -1180 -120 {}
+N -1140 -90 -1140 0 {}
+N -1140 -120 -1100 -120 {}
+N -1100 -120 -1100 0 {}
+N -1260 -400 -1200 -400 {}
+N -1140 -460 -1060 -460 {}
+
+N -840 -830 -840 -880 {}
+N -840 -800 -800 -800 {}
+N -800 -800 -800 -880 {}
+N -840 -770 -840 -150 {}
+N -840 -90 -840 0 {}
+N -840 -120 -800 -120 {}
+N -800 -120 -800 0 {}
+N -560 -150 -560 -240 {}
+N -560 -90 -560 0 {}
+N -560 -120 -520 -120 {}
+N -520 -120 -520 0 {}
+N -840 -240 -280 -240 {}
+N -280 -240 -280 -120 {}
+N -280 -120 -260 -120 {}
+N -420 -370 -420 -240 {}
+N -420 -430 -420 -460 {}
+N -220 -830 -220 -880 {}
+N -220 -800 -180 -800 {}
+N -180 -800 -180 -880 {}
+N -220 -770 -220 -150 {}
+N -220 -90 -220 0 {}
+N -220 -120 -180 -120 {}
+N -180 -120 -180 0 {}
+N 20 -90 20 0 {}
+N 20 -120 60 -120 {}
+N 60 -120 60 0 {}
+N 20 -150 20 -200 {}
+N 20 -200 340 -200 {}
+
+N 340 -830 340 -880 {}
+N 340 -800 300 -800 {}
+N 300 -800 300 -880 {}
+N 520 -830 520 -880 {}
+N 520 -800 560 -800 {}
+N 560 -800 560 -880 {}
+N 380 -800 480 -800 {}
+N 440 -800 440 -700 {}
+N 440 -700 520 -700 {}
+N 340 -770 340 -150 {}
+N 520 -770 520 -270 {}
+N 340 -90 340 0 {}
+N 340 -120 300 -120 {}
+N 300 -120 300 0 {}
+N 380 -120 410 -120 {}
+N 410 -120 410 -240 {}
+N 410 -240 480 -240 {}
+N 410 -200 340 -200 {}
+N 520 -240 560 -240 {}
+N 560 -240 560 0 {}
+N 520 -210 520 -150 {}
+N 520 -90 520 0 {}
+N 520 -640 1760 -640 {}
+
+N 800 -830 800 -880 {}
+N 800 -800 840 -800 {}
+N 840 -800 840 -880 {}
+N 760 -800 760 -640 {}
+N 800 -770 800 -720 {}
+N 800 -720 840 -720 {}
+N 1040 -830 1040 -880 {}
+N 1040 -800 1080 -800 {}
+N 1080 -800 1080 -880 {}
+N 1000 -800 1000 -640 {}
+N 1040 -770 1040 -720 {}
+N 1040 -720 1080 -720 {}
+N 1280 -830 1280 -880 {}
+N 1280 -800 1320 -800 {}
+N 1320 -800 1320 -880 {}
+N 1240 -800 1240 -640 {}
+N 1280 -770 1280 -720 {}
+N 1280 -720 1320 -720 {}
+N 1520 -830 1520 -880 {}
+N 1520 -800 1560 -800 {}
+N 1560 -800 1560 -880 {}
+N 1480 -800 1480 -640 {}
+N 1520 -770 1520 -720 {}
+N 1520 -720 1560 -720 {}
+
+N 1800 -830 1800 -880 {}
+N 1800 -800 1840 -800 {}
+N 1840 -800 1840 -880 {}
+N 1760 -800 1760 -640 {}
+N 1800 -770 1800 -430 {}
+N 1760 -400 1740 -400 {}
+N 1740 -400 1740 -460 {}
+N 1740 -460 1800 -460 {}
+N 1800 -400 1840 -400 {}
+N 1840 -400 1840 0 {}
+N 1800 -370 1800 -330 {}
+N 1800 -270 1800 -150 {}
+N 1800 -90 1800 0 {}
+N 1800 -120 1840 -120 {}
+N 2080 -150 2080 -500 {}
+N 2080 -90 2080 0 {}
+N 2080 -120 2120 -120 {}
+N 2120 -120 2120 0 {}
+N 1800 -500 2920 -500 {}
+N 2920 -500 3120 -500 {}
+
+N 2600 -830 2600 -880 {}
+N 2600 -800 2640 -800 {}
+N 2640 -800 2640 -880 {}
+N 2600 -770 2600 -650 {}
+N 2240 -650 2240 -700 {}
+N 2240 -700 2600 -700 {}
+N 2600 -700 2840 -700 {}
+N 2840 -700 2840 -800 {}
+N 2840 -800 2880 -800 {}
+N 2240 -620 2300 -620 {}
+N 2600 -620 2660 -620 {}
+N 2240 -590 2240 -560 {}
+N 2600 -590 2600 -560 {}
+N 2180 -560 2600 -560 {}
+
+N 2920 -830 2920 -880 {}
+N 2920 -800 2960 -800 {}
+N 2960 -800 2960 -880 {}
+N 2920 -770 2920 -430 {}
+N 2880 -400 2860 -400 {}
+N 2860 -400 2860 -460 {}
+N 2860 -460 2920 -460 {}
+N 2920 -400 2960 -400 {}
+N 2960 -400 2960 0 {}
+N 2920 -370 2920 -330 {}
+N 2920 -270 2920 -150 {}
+N 2920 -90 2920 0 {}
+N 2920 -120 2960 -120 {}
+
+C {iopin.sym} -1640 -880 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1640 0 0 1 {name=p2 lab=vss}
+C {iopin.sym} -1640 -460 0 1 {name=p3 lab=en}
+C {iopin.sym} -1640 -300 0 1 {name=p4 lab=bypass}
+C {iopin.sym} 3120 -500 0 0 {name=p5 lab=vbias_raw}
+C {iopin.sym} 840 -720 0 0 {name=p6 lab=ibias_buf}
+C {iopin.sym} 1080 -720 0 0 {name=p7 lab=ibias_div1}
+C {iopin.sym} 1320 -720 0 0 {name=p8 lab=ibias_div2}
+C {iopin.sym} 1560 -720 0 0 {name=p9 lab=ibias_conv}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -800 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice the nmos
+for mobility} -1370 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1440 -120 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives four
+small gates} -1370 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1340 -460 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1160 -800 0 0 {name=MI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice the nmos
+for mobility} -1090 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1160 -120 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives one
+switch gate} -1090 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1260 -400 0 0 {name=l2 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} -1060 -460 0 1 {name=l3 sig_type=std_logic lab=bypassb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -800 0 0 {name=MS1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up,
+well under 1 uA} -790 -810 0 0 0.2 0.2 {}
+C {lab_pin.sym} -880 -800 0 0 {name=l4 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -120 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense, a copy of MN1,
+sinks the branch
+current once vn rises} -790 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -880 -120 0 0 {name=l5 sig_type=std_logic lab=vn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 -120 0 0 {name=MS3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, holds the kick
+off while disabled and
+leaves the en edge
+to CS1} -510 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -600 -120 0 0 {name=l6 sig_type=std_logic lab=enb}
+C {sg13g2_pr/cap_cmim.sym} -420 -400 0 0 {name=CS1 model=cap_cmim spiceprefix=X w=4u l=4u m=1}
+T {25 fF, lifts the kick
+on the en edge} -350 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -420 -460 1 0 {name=l7 sig_type=std_logic lab=en}
+C {lab_wire.sym} -700 -240 0 0 {name=l8 sig_type=std_logic lab=kick}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -120 0 0 {name=MS4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {kick, pulls the
+mirror gates down} -170 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -800 0 0 {name=ME1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror gates
+to vdd} -170 -810 0 0 0.2 0.2 {}
+C {lab_pin.sym} -260 -800 0 0 {name=l9 sig_type=std_logic lab=en}
+C {lab_wire.sym} -220 -500 0 0 {name=l10 sig_type=std_logic lab=vp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=ME2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core gates
+to vss} 70 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 -120 0 0 {name=l11 sig_type=std_logic lab=enb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -800 0 1 {name=MP1 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit mirror, 20 uA, wide
+for a low Vdsat so the
+replica feed keeps its
+headroom at 1.08 V} 280 -810 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=MP2 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit mirror diode} 570 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 1 {name=MN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit diode, long
+enough to match} 280 -130 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MN2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four units,
+gm set by R1} 570 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 -120 0 0 {name=R1 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5.2 kohm, 20 uA
+per branch at tt} 590 -130 0 0 0.2 0.2 {}
+C {lab_wire.sym} 340 -500 0 0 {name=l12 sig_type=std_logic lab=vn}
+C {lab_wire.sym} 520 -180 0 0 {name=l13 sig_type=std_logic lab=ns}
+C {lab_wire.sym} 640 -640 0 0 {name=l14 sig_type=std_logic lab=vp}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -800 0 0 {name=MO1 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 20 uA} 850 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -800 0 0 {name=MO2 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 20 uA} 1090 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -800 0 0 {name=MO3 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 20 uA} 1330 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MO4 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 20 uA} 1570 -810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -800 0 0 {name=MR1 l=0.4u w=54u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 units, 30 uA, Vds
+95 mV above Vdsat
+at ss_hot} 1850 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -400 0 0 {name=MR2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core device
+over 50} 1850 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -300 0 0 {name=R2 w=1u l=2.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {3.8 kohm, rhigh against the
+rppd R1, so its -2300 ppm/K
+and wider spread lift the core
+current at slow and cold} 1870 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -120 0 0 {name=MR3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot, same density
+as MW4} 1850 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1760 -120 0 0 {name=l15 sig_type=std_logic lab=en}
+C {lab_wire.sym} 1800 -350 0 0 {name=l16 sig_type=std_logic lab=rs}
+C {lab_wire.sym} 1800 -210 0 0 {name=l17 sig_type=std_logic lab=rf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -120 0 0 {name=ME3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias output
+to vss} 2130 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 -120 0 0 {name=l18 sig_type=std_logic lab=enb}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -620 0 0 {name=MW1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate switch, wide because
+both halves are weak
+at mid-rail} 2340 -640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 -620 0 0 {name=l19 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 2300 -620 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -620 2 1 {name=MW5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate switch, no series
+drop in the feed} 2700 -640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2560 -620 0 0 {name=l21 sig_type=std_logic lab=bypassb}
+C {lab_pin.sym} 2660 -620 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 -560 0 0 {name=l23 sig_type=std_logic lab=vp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -800 0 0 {name=MW6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feed off outside
+the bypass} 2650 -810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2560 -800 0 0 {name=l24 sig_type=std_logic lab=bypass}
+C {lab_wire.sym} 2740 -700 0 0 {name=l25 sig_type=std_logic lab=wg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MW2 l=0.4u w=162u ng=108 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 units, 90 uA} 2970 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MW3 l=0.13u w=2.4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three replicas
+in parallel} 2970 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2920 -300 0 0 {name=R3[2:0] w=1u l=2.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {three copies of R2
+in parallel} 2990 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -120 0 0 {name=MW4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {foot, three
+times MR3} 2970 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 -120 0 0 {name=l26 sig_type=std_logic lab=bypass}
+C {lab_wire.sym} 2920 -350 0 0 {name=l27 sig_type=std_logic lab=ws}
+C {lab_wire.sym} 2920 -210 0 0 {name=l28 sig_type=std_logic lab=wf}
