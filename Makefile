@@ -17,9 +17,6 @@ check-env:
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 # ---------------------------------------------------------------- schematics
-xschem/%.sch: leaf/%.spice tools/typeset_schematic.py | check-env
-	$(PYTHON) tools/typeset_schematic.py $< $@
-
 build/netlist/%.spice: xschem/%.sch | check-env
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \

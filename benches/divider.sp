@@ -1,44 +1,107 @@
-divider: tank buffer and divide-by-32 at 8.5 to 13.4 GHz, 400 and 600 mVpp differential
+lo10g divider: bias_ref, bias_filter, vctrl_hold, vco, cml_buffer and cml_div2 at band 0 for the highest tank frequency; bias_ref, bias_filter, cml_buffer and div32 from a 100 ohm source at 13.4 GHz and at 1.15 times that frequency
 * ------------------------------------------------------------------------------
-* divider.sp  Buffer and divide-by-32 speed and standby testbench
+* divider.sp  Buffer and divide-by-32 speed, margin and headroom testbench
 * ------------------------------------------------------------------------------
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/vco.spice
 .include spice/cml_div2.spice
 .include spice/div32.spice
 
-.param fin=13.4g vin=0.4 vcm=0.75
+.param fin=13.4g vin=0.4 vcm=0
 
 * ---------------------------------------------------------------- supplies
 Vdd      vdd      0  {vdd}
 Vbuffer  vdd      vdd_buffer  0
 Vdivider vdd      vdd_divider 0
 
-* ---------------------------------------------------------------- bias references
-* Each ibias pin is fed from vdd by a PMOS mirror, as the bias reference will feed it.
-Iref     pref     0     80u
-XMPR     pref     pref  vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.08u pd=4.76u m=1
-XMP1     ib_buf   pref  vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
-XMP2     ib_div1  pref  vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
-XMP3     ib_div2  pref  vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
-XMP4     ib_conv  pref  vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=1
+* ================================================================ oscillator at band 0
+* The VCO on its own bias path, woken from en at band 0 and Vctrl 0.3 V, gives
+* the corner's highest tank frequency. Its buffer and first divider load the
+* tank as in the macro. It stays off while the chain below is measured.
 
-* ---------------------------------------------------------------- enable
-Ven      en_src   0     {vdd}
-Ren      en_src   en_in 50
-Xen      en  en_in vdd 0 sg13g2_buf_1
+* ---------------------------------------------------------------- oscillator logic inputs
+* en rises at 5 ns and bypass and hold follow it for 20 ns, as lo_cal does in
+* manual mode. Every edge sits off the 10 ps grid of the noise source, because
+* a coincident breakpoint stops the run.
+Vven_src  ven_src  0 pwl(0 0 5.005n 0 5.105n {vdd})
+Vvbyp_src vbyp_src 0 pwl(0 0 5.005n 0 5.105n {vdd} 25.005n {vdd} 25.105n 0)
+Rven      ven_src  ven_in  50
+Rvbyp     vbyp_src vbyp_in 50
+Xven_buf  ven      ven_in  vdd 0 sg13g2_buf_1
+Xvbyp_buf vbypass  vbyp_in vdd 0 sg13g2_buf_1
+Xvhld_buf vhold    vbyp_in vdd 0 sg13g2_buf_1
+
+Vband     band     0 0
+Rband     band     band_in 50
+Xdrv0     b0       band_in vdd 0 sg13g2_buf_1
+Xdrv1     b1       band_in vdd 0 sg13g2_buf_1
+Xdrv2     b2       band_in vdd 0 sg13g2_buf_1
+Xdrv3     b3       band_in vdd 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- oscillator bias path and tuning input
+Xvref     vdd 0 ven vbypass vbias_raw_vco vib_buf vib_div1 vib_div2 vib_conv bias_ref
+Xvfilter  vbias_raw_vco vbias_vco vbypass ven 0 bias_filter
+Xvhold    vdd 0 ven vhold vctrl vctrl_int vctrl_hold
+Vctrl_src vctrl_src 0 0.3
+Rctrl     vctrl_src vctrl 10k
+Cctrl     vctrl     0     20p
+
+* unused reference outputs
+Xvload2   vib_div2 vib_div2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xvload3   vib_conv vib_conv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+
+* ---------------------------------------------------------------- oscillator
+Vvco      vdd      vdd_vco 0
+Xvco      vdd_vco 0 vbias_vco vctrl_int b0 b1 b2 b3 buf_p buf_n vco
+
+* ---------------------------------------------------------------- tank noise
+* Seeded white current across the tank in place of device noise, which is
+* silent in transient, sized as in the swing bench (8.3 pA/rtHz from .noise).
+* The gate keeps the random steps off the idle tank before en.
+Vnoise    noise    0 dc 0 trrandom(2 10p 0 1.95 0)
+Rnoise    noise    noise_rc 1k
+Cnoise    noise_rc 0 5f
+Bnoise    xvco.d_p xvco.d_n i = 1e-6*v(noise_rc)*(time > 6n ? 1 : 0)
+
+* ---------------------------------------------------------------- oscillator loads
+Xvbuf     buf_p buf_n vout_p vout_n vlo_p vlo_n vib_buf vdd 0 cml_buffer
+Cvlo_p    vlo_p    0 30f
+Cvlo_n    vlo_n    0 30f
+Xvdiv     vout_p vout_n vhalf_p vhalf_n vib_div1 vdd 0 cml_div2
+
+* ================================================================ buffer and divide-by-32
+* ---------------------------------------------------------------- chain logic inputs
+* en and bypass are held at their settled levels by the control block, except
+* in the standby run. The edges sit off the 10 ps grid of the noise source.
+Ven_src  en_src   0 pwl(0 0 0.505n 0 0.605n {vdd})
+Vbyp_src byp_src  0 pwl(0 0 0.505n 0 0.605n {vdd} 20.505n {vdd} 20.605n 0)
+Ren      en_src   en_in  50
+Rbyp     byp_src  byp_in 50
+Xen_buf  en       en_in  vdd 0 sg13g2_buf_1
+Xbyp_buf bypass   byp_in vdd 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- bias path
+Xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
+Xfilter vbias_raw vbias bypass en 0 bias_filter
 
 * ---------------------------------------------------------------- tank signal
-* 100 ohm differential source at the common mode of the transformer centre tap
+* 100 ohm differential source at the level of the T2 centre tap (vss)
 Vin_p    src_p    0     sin({vcm} {vin/4} {fin})
 Vin_n    src_n    0     sin({vcm} {-vin/4} {fin})
 Rin_p    src_p    in_p  50
 Rin_n    src_n    in_n  50
 
 * ---------------------------------------------------------------- circuit
-Xbuffer  in_p in_n out_p out_n lo_p lo_n ib_buf vdd_buffer 0 cml_buffer
+Xbuffer  in_p in_n out_p out_n lo_p lo_n ibias_buf vdd_buffer 0 cml_buffer
 Clo_p    lo_p     0     30f
 Clo_n    lo_n     0     30f
-Xdiv     out_p out_n div_clk ib_div1 ib_div2 ib_conv en vdd_divider 0 div32
+Xdiv     out_p out_n div_clk ibias_div1 ibias_div2 ibias_conv en vdd_divider 0 div32
+
+* ---------------------------------------------------------------- start tip
+* Without mismatch both latches of a stage start exactly balanced and stay so.
+* A 1.6 fC kick on each master's output starts them. The control block takes
+* it out of every mismatch sample, where the mismatch alone must start them.
+Itip1    xdiv.xdiv1.m_p xdiv.xdiv1.m_n dc 0 pulse(0 20u 1.005n 20p 20p 60p 1)
+Itip2    xdiv.xdiv2.m_p xdiv.xdiv2.m_n dc 0 pulse(0 20u 1.005n 20p 20p 60p 1)
 
 * ---------------------------------------------------------------- logic loads
 Xlogic   logic_clk div_clk vdd 0 sg13g2_buf_1
@@ -51,28 +114,164 @@ Rlevel2  level90  level50  400k
 Rlevel3  level50  level10  400k
 Rlevel4  level10  0        100k
 
-* Mismatch-free runs start every latch pair balanced, so one master is tipped.
-.ic v(xdiv.xdiv1.m_p)=1.0 v(xdiv.xdiv1.m_n)=0.8 v(xdiv.xdiv2.m_p)=1.0 v(xdiv.xdiv2.m_n)=0.8
-
 .control
 set num_threads=1
-save div_clk in_p in_n lo_p lo_n level10 level50 level90 i(Vbuffer) i(Vdivider)
+option noinit
+save vdd div_clk in_p in_n level10 level50 level90 i(Vbuffer) i(Vdivider) buf_p buf_n
 
-* ---------------------------------------------------------------- 13.4 GHz
-tran 2p 30n 0 2p
+* ---------------------------------------------------------------- headroom
+* Operating point with the chain's en held high and its bypass released
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+alter Ven_src pwl = [ 0 $supply 1 $supply ]
+alter Vbyp_src pwl = [ 0 0 1 0 ]
+* Without 1 Tohm shunts on every node the operating point with the chain's en
+* high failed at ss_cold. The oscillator run goes without them, because its
+* transient did not converge at ss_cold with them.
+option rshunt=1e12
+op
+
+* The switches, inverters, enable pulls and start-up devices of bias_ref run in
+* triode or off by design, so the rule covers its amplifying and mirror devices.
+let running = @n.xref.xmn1.nsg13_lv_nmos[ids]
+if running > 1u
+  let least = 10
+  foreach device xbuffer.xmd xbuffer.xm1 xbuffer.xm2 xbuffer.xm3 xbuffer.xm4
+    let margin = abs(@n.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$device}.nsg13_lv_nmos[vdss])
+    if margin < least
+      let least = margin
+    end
+  end
+  let headroom_buffer_mv = 1000*least
+  echo "headroom_buffer_mv = $&headroom_buffer_mv"
+
+  let least = 10
+  foreach latch xdiv.xdiv1.xmaster xdiv.xdiv1.xslave xdiv.xdiv2.xmaster xdiv.xdiv2.xslave
+    foreach device xmb xmc1 xmc2 xmd1 xmd2 xmh1 xmh2
+      let margin = abs(@n.{$latch}.{$device}.nsg13_lv_nmos[vds]) - abs(@n.{$latch}.{$device}.nsg13_lv_nmos[vdss])
+      if margin < least
+        let least = margin
+      end
+    end
+  end
+  let headroom_latch_mv = 1000*least
+  echo "headroom_latch_mv = $&headroom_latch_mv"
+
+  let least = 10
+  foreach device xmn1 xmn2 xmr2
+    let margin = abs(@n.xref.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xref.{$device}.nsg13_lv_nmos[vdss])
+    if margin < least
+      let least = margin
+    end
+  end
+  foreach device xmp1 xmp2 xmo1 xmo2 xmo3 xmo4 xmr1
+    let margin = abs(@n.xref.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xref.{$device}.nsg13_lv_pmos[vdss])
+    if margin < least
+      let least = margin
+    end
+  end
+  let headroom_ref_mv = 1000*least
+  echo "headroom_ref_mv = $&headroom_ref_mv"
+end
+
+* A mismatch sample draws a threshold offset on every device; a nominal run has none.
+let offset = abs(@n.xdiv.xdiv1.xmaster.xmd1.nsg13_lv_nmos[delvto]) + abs(@n.xdiv.xdiv1.xmaster.xmd2.nsg13_lv_nmos[delvto])
+if offset > 0
+  set mismatch = 1
+else
+  set mismatch = 0
+end
+echo "mismatch sample: $mismatch"
+
+* ---------------------------------------------------------------- highest tank frequency
+* The chain is off, which more than halves the CPU time of this run. Each 10 ns
+* step from 40 ns ends the run once the swing of the last 5 ns is within 1% of
+* the 5 ns before it, and the frequency is read over the last 5 ns.
+* The step ends sit off the 10 ps grid of the noise source, because a stop on
+* the grid ended the run at ss_cold with a time step too small.
+reset
+alter Ven_src pwl = [ 0 0 1 0 ]
+alter Vbyp_src pwl = [ 0 0 1 0 ]
+alter Vin_p sin = [ 0 0 13.4g ]
+alter Vin_n sin = [ 0 0 13.4g ]
+stop when time > 40.005n
+tran 2p 200n 0 2p
+let flat = 0
+let step_end = 40.005n
+while flat = 0
+  let tank = v(buf_p) - v(buf_n)
+  let late = -1
+  let early = -1
+  let window_a = step_end - 10n
+  let window_b = step_end - 5n
+  meas tran early pp tank from=window_a to=window_b
+  meas tran late pp tank from=window_b to=step_end
+  if late > 0.05 and abs(late - early) < 0.01*late
+    let flat = 1
+  else
+    if step_end > 195n
+      let flat = 2
+    else
+      delete all
+      let step_end = step_end + 10n
+      set stop_at = "$&step_end"
+      stop when time > $stop_at
+      resume
+    end
+  end
+end
+let f_max = -1
+if flat = 1
+  let settled_from = step_end - 5n
+  let edge_a = -1
+  let edge_b = -1
+  meas tran edge_a when tank=0 rise=1 from=settled_from
+  meas tran edge_b when tank=0 rise=41 from=settled_from
+  if edge_a > 0 and edge_b > edge_a
+    let f_max = 40/(edge_b - edge_a)
+    let f_max_ghz = f_max/1e9
+    let tank_mv = 1000*late
+    echo "f_max_ghz = $&f_max_ghz"
+    echo "f_max_tank_mvpp = $&tank_mv"
+    let settled_ns = 1e9*step_end
+    echo "f_max_settled_ns = $&settled_ns"
+  end
+end
+set f_max = "$&f_max"
+destroy all
+
+* ---------------------------------------------------------------- chain, 13.4 GHz
+* The chain starts from its operating point with en high, because its buffer
+* and latch bias nodes charge their coupling capacitors for about 50 ns after
+* en. The oscillator is off and its noise source held back past every run.
+reset
+option rshunt=1e12
+alter Ven_src pwl = [ 0 $supply 1 $supply ]
+alter Vbyp_src pwl = [ 0 0 1 0 ]
+alter Vven_src pwl = [ 0 0 1 0 ]
+alter Vvbyp_src pwl = [ 0 0 1 0 ]
+alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
+alter Vin_p sin = [ 0 0.1 13.4g ]
+alter Vin_n sin = [ 0 -0.1 13.4g ]
+if $mismatch = 1
+  alter Itip1 pulse = [ 0 0 1.005n 20p 20p 60p 1 ]
+  alter Itip2 pulse = [ 0 0 1.005n 20p 20p 60p 1 ]
+end
+tran 2p 18n 0 2p
 let t_first = -1
 let t_last = -1
 let t_in_first = -1
 let t_in_last = -1
 let t_rise10 = -1
 let t_rise90 = -1
-meas tran t_first when v(div_clk)=v(level50) rise=2
-meas tran t_last when v(div_clk)=v(level50) rise=5
+meas tran t_first when v(div_clk)=v(level50) rise=1 td=5n
+meas tran t_last when v(div_clk)=v(level50) rise=4 td=5n
 if t_first > 0
   meas tran t_in_first when v(in_p)=v(in_n) rise=1 td=t_first
   meas tran t_in_last when v(in_p)=v(in_n) rise=97 td=t_first
-  meas tran t_rise10 when v(div_clk)=v(level10) rise=3
-  meas tran t_rise90 when v(div_clk)=v(level90) rise=3
+  meas tran t_rise10 when v(div_clk)=v(level10) rise=2 td=5n
+  meas tran t_rise90 when v(div_clk)=v(level90) rise=2 td=5n
 end
 if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_first
   let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
@@ -92,86 +291,37 @@ if t_rise10 > 0 and t_rise90 > t_rise10
 end
 destroy all
 
-* ---------------------------------------------------------------- 11.5 GHz
-alter Vin_p sin=[ 0.75 0.1 11.5g ]
-alter Vin_n sin=[ 0.75 -0.1 11.5g ]
-tran 2p 30n 0 2p
-let t_first = -1
-let t_last = -1
-let t_in_first = -1
-let t_in_last = -1
-meas tran t_first when v(div_clk)=v(level50) rise=2
-meas tran t_last when v(div_clk)=v(level50) rise=5
-if t_first > 0
-  meas tran t_in_first when v(in_p)=v(in_n) rise=1 td=t_first
-  meas tran t_in_last when v(in_p)=v(in_n) rise=97 td=t_first
+* ---------------------------------------------------------------- chain, 1.15 times the highest tank frequency
+if $f_max > 0
+  let margin = 1.15*$f_max
+  set margin_hz = "$&margin"
+  alter Vin_p sin = [ 0 0.1 $margin_hz ]
+  alter Vin_n sin = [ 0 -0.1 $margin_hz ]
+  tran 2p 18n 0 2p
+  let t_first = -1
+  let t_last = -1
+  let t_in_first = -1
+  let t_in_last = -1
+  meas tran t_first when v(div_clk)=v(level50) rise=1 td=5n
+  meas tran t_last when v(div_clk)=v(level50) rise=4 td=5n
+  if t_first > 0
+    meas tran t_in_first when v(in_p)=v(in_n) rise=1 td=t_first
+    meas tran t_in_last when v(in_p)=v(in_n) rise=97 td=t_first
+  end
+  let margin_ghz = margin/1e9
+  echo "margin_ghz = $&margin_ghz"
+  if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_first
+    let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
+    echo "margin_ratio = $&ratio"
+  end
+  destroy all
 end
-if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_first
-  let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
-  echo "divide_ratio_11g5 = $&ratio"
-end
-destroy all
-
-* ---------------------------------------------------------------- 8.5 GHz
-alter Vin_p sin=[ 0.75 0.1 8.5g ]
-alter Vin_n sin=[ 0.75 -0.1 8.5g ]
-tran 2p 30n 0 2p
-let t_first = -1
-let t_last = -1
-let t_in_first = -1
-let t_in_last = -1
-meas tran t_first when v(div_clk)=v(level50) rise=2
-meas tran t_last when v(div_clk)=v(level50) rise=5
-if t_first > 0
-  meas tran t_in_first when v(in_p)=v(in_n) rise=1 td=t_first
-  meas tran t_in_last when v(in_p)=v(in_n) rise=97 td=t_first
-end
-if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_first
-  let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
-  echo "divide_ratio_8g5 = $&ratio"
-end
-destroy all
-
-* ---------------------------------------------------------------- 11.5 GHz at 600 mVpp
-alter Vin_p sin=[ 0.75 0.15 11.5g ]
-alter Vin_n sin=[ 0.75 -0.15 11.5g ]
-tran 2p 30n 0 2p
-let t_first = -1
-let t_last = -1
-let t_in_first = -1
-let t_in_last = -1
-meas tran t_first when v(div_clk)=v(level50) rise=2
-meas tran t_last when v(div_clk)=v(level50) rise=5
-if t_first > 0
-  meas tran t_in_first when v(in_p)=v(in_n) rise=1 td=t_first
-  meas tran t_in_last when v(in_p)=v(in_n) rise=97 td=t_first
-end
-if t_first > 0 and t_last > t_first and t_in_first > 0 and t_in_last > t_in_first
-  let ratio = 96/(t_in_last - t_in_first)*(t_last - t_first)/3
-  echo "divide_ratio_11g5_600mv = $&ratio"
-end
-destroy all
-
-* ---------------------------------------------------------------- 10 GHz at 600 mVpp
-* Run at the least tank swing of tt for the running current and the swing at the mixer pins.
-alter Vin_p sin=[ 0.75 0.15 10g ]
-alter Vin_n sin=[ 0.75 -0.15 10g ]
-tran 2p 16n 0 2p
-let lo_diff = v(lo_p) - v(lo_n)
-let i_blocks = i(Vbuffer) + i(Vdivider)
-meas tran i_chain avg i_blocks from=8n to=16n
-meas tran lo_vpp pp lo_diff from=8n to=16n
-let chain_blocks_ma = i_chain*1e3
-let lo_vpp_diff_mv = lo_vpp*1e3
-echo "chain_blocks_ma = $&chain_blocks_ma"
-echo "lo_vpp_diff_mv = $&lo_vpp_diff_mv"
-destroy all
 
 * ---------------------------------------------------------------- standby
-alter Iref dc=0
-alter Ven dc=0
-alter Vin_p sin=[ 0.75 0 13.4g ]
-alter Vin_n sin=[ 0.75 0 13.4g ]
+alter Ven_src pwl = [ 0 0 1 0 ]
+alter Vbyp_src pwl = [ 0 0 1 0 ]
+alter Vin_p sin = [ 0 0 13.4g ]
+alter Vin_n sin = [ 0 0 13.4g ]
 tran 10p 3n
 let i_standby = -1
 let i_total = i(Vbuffer) + i(Vdivider)
@@ -180,5 +330,8 @@ if i_standby > -1
   let standby_ua = i_standby*1e6
   echo "standby_ua = $&standby_ua"
 end
+
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

@@ -69,6 +69,8 @@ save vdd en vbias_raw vleak#branch @n.xfilter.xr1.nr1[r_dc] buf_p buf_n vctrl_in
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
+let filter_r = @n.xfilter.xr1.nr1[r_dc]
+set filter_ohm = "$&filter_r"
 set vgs_peak = -10
 set vgd_peak = -10
 set vds_peak = -10
@@ -78,7 +80,8 @@ shell rm -f swing_*.txt
 
 * ---------------------------------------------------------------- cases
 * Each case runs in 10 ns steps from 40 ns and ends once the swing of the last
-* 5 ns is within 1% of the 5 ns before it, or at 160 ns, past the 150 ns wake limit.
+* 5 ns is within 1% of the 5 ns before it, once it is dead, or at 160 ns, past
+* the 150 ns wake limit.
 foreach code 0 15
   foreach control 0.3 0.9
 
@@ -102,14 +105,19 @@ foreach code 0 15
       if late > 0.05 and abs(late - early) < 0.01*late
         let flat = 1
       else
-        if step_end > 155n
-          let flat = 2
+        * A tank still at the noise level and not growing after 60 ns is dead.
+        if step_end > 55n and late < 0.01 and late < 1.05*early
+          let flat = 3
         else
-          delete all
-          let step_end = step_end + 10n
-          set stop_at = "$&step_end"
-          stop when time > $stop_at
-          resume
+          if step_end > 155n
+            let flat = 2
+          else
+            delete all
+            let step_end = step_end + 10n
+            set stop_at = "$&step_end"
+            stop when time > $stop_at
+            resume
+          end
         end
       end
     end
@@ -128,17 +136,23 @@ foreach code 0 15
     end
     wrdata swing_{$code}_{$control}.txt tank v(en)
 
-    * The core's gate current flows through the filter resistor. Its drop is
-    * the offset that vbias settles to, long after this window.
+    * The core's DC gate current flows through the filter resistor, and its
+    * drop is the offset that vbias settles to long after this window. The
+    * probe also carries milliamps of carrier current, so the average is taken
+    * over exactly 30 tank periods.
     let leak = 1e3
     let reference = -1
-    let resistance = -1
-    meas tran leak avg vleak#branch from=settled_from to=settled_to
+    let period_a = -1
+    let period_b = -1
+    meas tran period_a when tank=0 rise=1 from=settled_from
+    meas tran period_b when tank=0 rise=31 from=settled_from
+    if period_b > period_a and period_a > 0
+      meas tran leak avg vleak#branch from=period_a to=period_b
+    end
     meas tran reference avg v(vbias_raw) from=settled_from to=settled_to
-    meas tran resistance avg @n.xfilter.xr1.nr1[r_dc] from=settled_from to=settled_to
-    if leak < 1 and reference > 0 and resistance > 0
+    if abs(leak) < 1 and reference > 0 and $filter_ohm > 0
       let leak_na = 1e9*leak
-      let offset = -100*leak*resistance/reference
+      let offset = -100*leak*$filter_ohm/reference
       echo "case code $code vctrl $control: gate current $&leak_na nA, settled vbias offset $&offset %"
       if abs(offset) > abs($offset_worst)
         set offset_worst = "$&offset"

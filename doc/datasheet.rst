@@ -60,13 +60,16 @@ cal_error           out        no valid band found (driven low, not built yet)
 4. Blocks
 =========
 
-Each leaf below is an xschem schematic typed out from ``leaf/BLOCK.spice``.
-Currents are the typical-corner budget of the plan.
+Each leaf below is a wired xschem schematic in ``xschem/``, with the reason for
+each size beside its device. vco_core is also drawn in Magic
+(``layout/vco_core.tcl``), and its rows run on the extracted netlist. Currents
+are the typical-corner budget of the plan.
 
 ================  ===================================================  ==========
 Block             Function                                             Budget
 ================  ===================================================  ==========
-vco_core          Colpitts pair, C1, C2, source varactors, band bank   3.0 mA
+vco_core          Colpitts pair, C1, C2, 0.3 um source varactors,      3.0 mA
+                  band bank of 2.7 um units
 bias_ref          beta multiplier, start-up, core replica, wake leg    0.10 mA
 bias_filter       2.2 Mohm rhigh, 0.45 pF, bypass, en pull-down        0
 vctrl_hold        0.6 V pnpMPA reference, two transmission gates       0.10 mA
@@ -86,3 +89,16 @@ edge of ``ref_clk`` after it, so it lasts 20 to 40 ns. ``hold`` is asserted
 with the bypass, so ``vctrl_int`` is held at 0.6 V while the core wakes; with
 ``cal_en`` low it is released together with the bypass, and the ``vctrl`` pin
 tunes the core from then on.
+
+6. Core layout
+==============
+
+The core is drawn by one Magic script with the kit's device generators. M1 and
+M2 are interdigitated in one row between dummies, the varactors are folded
+into four rows per side, and the band bank and C2 are mirrored about the axis,
+where the C2 node and its 120 kohm tie run. It measures 8430 um² and passes
+the kit's DRC and LVS (``signoff run signoff/vco_core.toml``). The transformers
+stay lumped models outside the drawn core.
+
+.. image:: plots/vco_core_layout.png
+   :width: 60%

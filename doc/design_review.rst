@@ -214,3 +214,185 @@ written here before it was taken into the design.
      - 3.0 mA average while oscillating at tt.
      - Unchanged. The swing bench prints the core current of every case.
      -
+
+The change was then reviewed by one reviewer who had only the specification,
+the architecture and the text above. The findings, with the fixes taken, are
+listed below. Cases marked sim came from the reviewer's own small decks, the
+others from hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Result
+   * - P1
+     - The rhigh replica lifts the ss_cold core current by only 12% and trims
+       ff_cold by 2% (sim, with an ideal 20 uA unit). The spread sits in the
+       beta-multiplier current, which the change leaves alone.
+     - serious
+     - None yet. The reference current itself must hold at slow and cold.
+     - Open. Band 15 does not start at ss_cold (swing row, pending).
+   * - P2
+     - Both 1 um varactors have a Q of about 1 at 10 GHz in the kit's RF model
+       (rfmode=1). The quasi-static model shows Q above 100.
+     - serious
+     - The thick-oxide varactor was dropped. The varactor is 20 units of
+       6 um by 0.3 um per side. In the RF model at ss_cold this kept every
+       kicked point oscillating, where the 1 um devices stopped at Vctrl
+       0.6 V and above (exploration runs).
+     - The CI benches keep the quasi-static model, which runs about 2.5
+       times faster. At ss_cold the RF model gave 30% less swing at code 15
+       and Vctrl 0.9 V than the quasi-static one (exploration). Listed as
+       pending.
+   * - P3
+     - rfeed drops 0.29 V at ss_cold (wcs), more than at ff_cold, once the
+       current spread is flattened.
+     - moderate
+     - Kept, because the spread was not flattened (P1). The drain tap is fed
+       from vdd through rfeed with the winding's own capacitance only.
+     - Open with P1.
+   * - P4
+     - With a 0.5 um replica finger the mirror output keeps only 15 mV above
+       Vdsat at ss_cold.
+     - moderate
+     - The replica is one 0.8 um finger of the core device. The tuning bench
+       prints the replica's Vds margin at every corner (row
+       replica_headroom).
+     - RESULT_P4
+   * - P5
+     - rdeg measures 44.7 ohm, not 40 ohm, because of its contact heads.
+     - minor
+     - Noted. The replica sets the current, so rdeg only sets the source
+       level.
+     - No change.
+   * - P6
+     - The 2.3 um band unit is 8.3 fF, not about 9 fF.
+     - minor
+     - The unit was sized again on the extracted core, 2.7 um (about 11 fF).
+     - See band_step.
+   * - P7
+     - The tuning slope dips at the hold voltage.
+     - minor
+     - Not taken. The gain at the hold is not a row.
+     - Open.
+   * - P8
+     - The wake leg's 90 uA exceeds the reference's wake budget by 20 uA.
+     - minor
+     - The budget of bias_ref during wake is 0.19 mA.
+     - Power row at tt.
+
+The varactor, band unit and transformer were changed again after the review,
+once the extracted core showed 9% more drain capacitance than the schematic.
+The T1 windings are 363 pH (drain halves) and 61.6 pH (gate halves), 0.77 times
+the plan's, with the same ratio and Q.
+
+4. Review of the first landing
+==============================
+
+The first landing was read again on the real bias path. The table gives each
+finding with its failing case, the fix taken and the run that covers it. The
+results name their run. Runs marked CI come from the CI run of the tree that
+carries this table, with the core extracted from its layout. Runs marked
+exploration used copies of the benches on the schematic view and are not part
+of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 25 18 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result
+   * - F1
+     - tuning, swing and divider fed the bias from ideal sources, so band 15
+       looked alive at ss_cold.
+     - serious
+     - Every bench that judges a row takes its bias from bias_ref and
+       bias_filter with the bypass released. Ideal sources stand only at the
+       macro's pins.
+     - tuning, swing, divider, chain
+     - Done. Each bench's title line names the blocks it holds.
+   * - F2
+     - The core current followed the reference from 1.74 mA (ss_cold) to
+       4.83 mA (ff_cold).
+     - serious
+     - rhigh replica at 1.5 units, rdeg 40 ohm, drain tap through rfeed
+       (section 3). The reference itself still falls at slow and cold.
+     - swing prints the core current per case, tuning prints the replica's
+       Vds margin
+     - RESULT_F2
+   * - F3
+     - Wake was judged at band 8 alone.
+     - serious
+     - The swing bench wakes codes 0 and 15 at both Vctrl ends from en and
+       the seeded noise, with no kick. Row wake_all_codes.
+     - swing
+     - RESULT_F3
+   * - F4
+     - Leaf schematics were typed out from SPICE device lists.
+     - serious
+     - Every leaf is a wired xschem schematic with size reasons beside the
+       devices and instance vectors for repeated units. The writer and the
+       device lists are gone, and the reference's planted fault patches its
+       schematic.
+     - make netlists, LVS of the drawn core
+     - Done. vco_core passes LVS against its schematic.
+   * - F5
+     - A kicked tank that rings down counted as a tuning point.
+     - serious
+     - A point counts only when its swing over the read window stays above
+       100 mVpp and falls by at most 2%. A dead point fails the coverage
+       figure.
+     - tuning (dead_points)
+     - RESULT_F5
+   * - F6
+     - The stand-in moved the tuning room and hid a 1.44% band step.
+     - moderate
+     - Rows judged on the real path. Band unit and varactor resized (section
+       3).
+     - tuning
+     - RESULT_F6
+   * - F7
+     - vbias drifted off the reference while the core oscillated, and the row
+       read a quarter of it.
+     - serious
+     - The swing bench measures the DC current into the filtered vbias over
+       30 tank periods, and the row judges that current times the filter
+       resistor.
+     - swing (vbias_settled_offset_pct)
+     - RESULT_F7
+   * - F8
+     - Figures did not say which bias fed the bench.
+     - minor
+     - The README's table names bench, corner, view and bias path.
+     - read at review
+     - Done.
+   * - F9
+     - The model is never fitted or checked at the hold voltage.
+     - serious
+     - Waits for the model.
+     - agreement
+     - Not built.
+   * - F10
+     - CI time grows past 30 minutes with the real-path benches.
+     - serious
+     - Swing cases end once their envelope is flat or at 160 ns, tuning
+       points read 3 to 4.5 ns, every bench prints its CPU time, and the
+       README keeps a budget per bench.
+     - the CI log
+     - RESULT_F10
+   * - F11
+     - divider_speed paired the fast corner's frequency with the slow
+       corner's devices.
+     - moderate
+     - Row divider_margin at 1.15 times the corner's own highest tank
+       frequency, found in the same bench. divider_speed stays.
+     - divider
+     - RESULT_F11

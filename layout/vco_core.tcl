@@ -14,7 +14,7 @@ set var_ng      40
 set var_row_ng  10
 set c1_side     16.0
 set c2_side     15.0
-set unit_side   2.3
+set unit_side   2.7
 set trim_side   1.15
 set switch_w    {5.5 11.0 22.0 44.0}
 set switch_ng   {2 4 8 16}

@@ -4,133 +4,157 @@ K {}
 V {}
 S {}
 E {}
-T {cml_buffer  (typed out by tools/typeset_schematic.py from leaf/cml_buffer.spice)} 0 -260 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -200 0 0 {name=p0 lab=in_p}
-C {iopin.sym} -300 -180 0 0 {name=p1 lab=in_n}
-C {iopin.sym} -300 -160 0 0 {name=p2 lab=out_p}
-C {iopin.sym} -300 -140 0 0 {name=p3 lab=out_n}
-C {iopin.sym} -300 -120 0 0 {name=p4 lab=lo_p}
-C {iopin.sym} -300 -100 0 0 {name=p5 lab=lo_n}
-C {iopin.sym} -300 -80 0 0 {name=p6 lab=ibias}
-C {iopin.sym} -300 -60 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 -40 0 0 {name=p8 lab=vss}
-T {bias diode} -80 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=1"}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_18 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l0_19 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l0_20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l0_21 sig_type=std_logic lab=vss}
-T {20 uA reference at 40 uA/um, the density of both pairs} 60 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 0 160 0 0 {name=RB1 model=rhigh spiceprefix=X w=0.5u l=2u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=0.5u l=2u m=1 b=0"}
-C {lab_pin.sym} 0 130 0 0 {name=l1_24 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 190 0 0 {name=l1_25 sig_type=std_logic lab=gate_p}
-T {6.8 kohm gate bias, 3 ns settling with the coupling cap} 60 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 0 320 0 0 {name=RB2 model=rhigh spiceprefix=X w=0.5u l=2u m=1
-format="@spiceprefix@name @pinlist vss rhigh w=0.5u l=2u m=1 b=0"}
-C {lab_pin.sym} 0 290 0 0 {name=l2_28 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 350 0 0 {name=l2_29 sig_type=std_logic lab=gate_n}
-T {6.8 kohm gate bias, 3 ns settling with the coupling cap} 60 300 0 0 0.18 0.18 {}
-T {input coupling} -80 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=C1 model=cap_cmim spiceprefix=X w=16u l=16u m=1
-format="@spiceprefix@name @pinlist cap_cmim w=16u l=16u m=1"}
-C {lab_pin.sym} 0 450 0 0 {name=l3_33 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 0 510 0 0 {name=l3_34 sig_type=std_logic lab=gate_p}
-T {380 fF, about five times the gate load} 60 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=C2 model=cap_cmim spiceprefix=X w=16u l=16u m=1
-format="@spiceprefix@name @pinlist cap_cmim w=16u l=16u m=1"}
-C {lab_pin.sym} 0 610 0 0 {name=l4_37 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 0 670 0 0 {name=l4_38 sig_type=std_logic lab=gate_n}
-T {380 fF, about five times the gate load} 60 620 0 0 0.18 0.18 {}
-T {divider pair} -80 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=24u l=0.13u ng=10 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=24u l=0.13u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u m=1"}
-C {lab_pin.sym} 20 770 0 1 {name=l5_42 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} -20 800 0 0 {name=l5_43 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 20 830 0 1 {name=l5_44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l5_45 sig_type=std_logic lab=vss}
-T {1.4 mA running, 48 diode copies, drives two 8u latch clocks} 60 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=24u l=0.13u ng=10 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=24u l=0.13u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u m=1"}
-C {lab_pin.sym} 20 930 0 1 {name=l6_48 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} -20 960 0 0 {name=l6_49 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 20 990 0 1 {name=l6_50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 960 0 1 {name=l6_51 sig_type=std_logic lab=vss}
-T {1.4 mA running, 48 diode copies, drives two 8u latch clocks} 60 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=1.65u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=1.65u m=1 b=0"}
-C {lab_pin.sym} 0 1090 0 0 {name=l7_54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1150 0 0 {name=l7_55 sig_type=std_logic lab=out_n}
-T {248 ohm, sets the corner with 75 fF of clock load} 60 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R2 model=rppd spiceprefix=X w=2u l=1.65u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=1.65u m=1 b=0"}
-C {lab_pin.sym} 0 1250 0 0 {name=l8_58 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1310 0 0 {name=l8_59 sig_type=std_logic lab=out_p}
-T {248 ohm, sets the corner with 75 fF of clock load} 60 1260 0 0 0.18 0.18 {}
-T {mixer pair} -80 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=3 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=8u l=0.13u ng=3 as=1.92p ad=1.92p ps=12.11u pd=12.11u m=1"}
-C {lab_pin.sym} 20 1410 0 1 {name=l9_63 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} -20 1440 0 0 {name=l9_64 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 20 1470 0 1 {name=l9_65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1440 0 1 {name=l9_66 sig_type=std_logic lab=vss}
-T {0.4 mA running, 16 diode copies} 60 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M4 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=3 m=1
-format="@spiceprefix@name @pinlist sg13_lv_nmos w=8u l=0.13u ng=3 as=1.92p ad=1.92p ps=12.11u pd=12.11u m=1"}
-C {lab_pin.sym} 540 -30 0 1 {name=l10_69 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 500 0 0 0 {name=l10_70 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 540 30 0 1 {name=l10_71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l10_72 sig_type=std_logic lab=vss}
-T {0.4 mA running, 16 diode copies} 580 -20 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 160 0 0 {name=R3 model=rppd spiceprefix=X w=2u l=2.4u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=2.4u m=1 b=0"}
-C {lab_pin.sym} 520 130 0 0 {name=l11_75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 190 0 0 {name=l11_76 sig_type=std_logic lab=lo_n}
-T {345 ohm, 0.12 V drop at the mixer pair current} 580 140 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=R4 model=rppd spiceprefix=X w=2u l=2.4u m=1
-format="@spiceprefix@name @pinlist vss rppd w=2u l=2.4u m=1 b=0"}
-C {lab_pin.sym} 520 290 0 0 {name=l12_79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 350 0 0 {name=l12_80 sig_type=std_logic lab=lo_p}
-T {345 ohm, 0.12 V drop at the mixer pair current} 580 300 0 0 0.18 0.18 {}
-T {wire loads} 440 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 520 480 0 0 {name=CW_in_p model=cparasitic spiceprefix=X C=8f
-format="@spiceprefix@name @pinlist cparasitic C=8f"}
-C {lab_pin.sym} 520 450 0 0 {name=l13_84 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 520 510 0 0 {name=l13_85 sig_type=std_logic lab=vss}
-T {transformer lead} 580 460 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=CW_in_n model=cparasitic spiceprefix=X C=8f
-format="@spiceprefix@name @pinlist cparasitic C=8f"}
-C {lab_pin.sym} 520 610 0 0 {name=l14_88 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 520 670 0 0 {name=l14_89 sig_type=std_logic lab=vss}
-T {transformer lead} 580 620 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CW_gate_p model=cparasitic spiceprefix=X C=4f
-format="@spiceprefix@name @pinlist cparasitic C=4f"}
-C {lab_pin.sym} 520 770 0 0 {name=l15_92 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 520 830 0 0 {name=l15_93 sig_type=std_logic lab=vss}
-T {gate bus} 580 780 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 960 0 0 {name=CW_gate_n model=cparasitic spiceprefix=X C=4f
-format="@spiceprefix@name @pinlist cparasitic C=4f"}
-C {lab_pin.sym} 520 930 0 0 {name=l16_96 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 520 990 0 0 {name=l16_97 sig_type=std_logic lab=vss}
-T {gate bus} 580 940 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1120 0 0 {name=CW_out_p model=cparasitic spiceprefix=X C=10f
-format="@spiceprefix@name @pinlist cparasitic C=10f"}
-C {lab_pin.sym} 520 1090 0 0 {name=l17_100 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 520 1150 0 0 {name=l17_101 sig_type=std_logic lab=vss}
-T {route to the divider} 580 1100 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1280 0 0 {name=CW_out_n model=cparasitic spiceprefix=X C=10f
-format="@spiceprefix@name @pinlist cparasitic C=10f"}
-C {lab_pin.sym} 520 1250 0 0 {name=l18_104 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 520 1310 0 0 {name=l18_105 sig_type=std_logic lab=vss}
-T {route to the divider} 580 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1440 0 0 {name=CW_lo_p model=cparasitic spiceprefix=X C=10f
-format="@spiceprefix@name @pinlist cparasitic C=10f"}
-C {lab_pin.sym} 520 1410 0 0 {name=l19_108 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 520 1470 0 0 {name=l19_109 sig_type=std_logic lab=vss}
-T {route to the mixer pins} 580 1420 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW_lo_n model=cparasitic spiceprefix=X C=10f
-format="@spiceprefix@name @pinlist cparasitic C=10f"}
-C {lab_pin.sym} 1040 -30 0 0 {name=l20_112 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 1040 30 0 0 {name=l20_113 sig_type=std_logic lab=vss}
-T {route to the mixer pins} 1100 -20 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+cml_buffer.sch  Tank buffer with divider and mixer outputs
+------------------------------------------------------------------------------} 0 -840 0 0 0.4 0.4 {}
+T {bias diode and gate bias} 120 -680 0 0 0.4 0.4 {}
+T {input coupling} 500 -680 0 0 0.4 0.4 {}
+T {divider pair} 940 -680 0 0 0.4 0.4 {}
+T {mixer pair} 1440 -680 0 0 0.4 0.4 {}
+T {MD: 20 uA reference at 40 uA/um,
+the density of both pairs} 100 60 0 0 0.2 0.2 {}
+T {RB1, RB2: 6.8 kohm gate bias, 3 ns
+settling with the coupling
+cap} 340 60 0 0 0.2 0.2 {}
+T {C1, C2: 380 fF, about five times the
+gate load} 560 60 0 0 0.2 0.2 {}
+T {CW_in_p, CW_in_n, CW_gate_p, CW_gate_n: transformer lead} 820 60 0 0 0.2 0.2 {}
+T {M1, M2: 1.4 mA running, 48 diode
+copies, drives two 12u latch
+clocks} 1000 60 0 0 0.2 0.2 {}
+T {R1, R2: 248 ohm, sets the corner
+with 75 fF of clock load} 1260 60 0 0 0.2 0.2 {}
+T {M3, M4: 0.4 mA running, 16 diode
+copies} 1500 60 0 0 0.2 0.2 {}
+T {R3, R4: 345 ohm, 0.12 V drop at the
+mixer pair current} 1740 60 0 0 0.2 0.2 {}
+T {CW_out_p, CW_out_n: route to the divider} 1980 60 0 0 0.2 0.2 {}
+T {CW_lo_p, CW_lo_n: route to the mixer pins} 2200 60 0 0 0.2 0.2 {}
+
+N 2000 -560 2080 -560 {}
+N 2000 -520 2080 -520 {}
+N 2000 -480 2080 -480 {}
+N 2000 -440 2080 -440 {}
+N 220 -130 220 -200 {}
+N 180 -100 160 -100 {}
+N 160 -100 160 -200 {}
+N 220 -70 220 0 {}
+N 220 -100 260 -100 {}
+N 260 -100 260 0 {}
+N 0 -200 160 -200 {}
+N 160 -200 220 -200 {}
+N 220 -200 360 -200 {}
+N 360 -200 440 -200 {}
+N 360 -240 360 -200 {}
+N 360 -300 360 -340 {}
+N 440 -240 440 -200 {}
+N 440 -300 440 -340 {}
+N 0 -400 520 -400 {}
+N 520 -400 600 -400 {}
+N 0 -460 660 -460 {}
+N 660 -460 700 -460 {}
+N 600 -340 600 -300 {}
+N 700 -400 700 -300 {}
+N 960 -200 920 -200 {}
+N 1000 -170 1000 0 {}
+N 1000 -200 1040 -200 {}
+N 1040 -200 1040 0 {}
+N 1000 -480 1000 -600 {}
+N 1000 -420 1000 -300 {}
+N 1000 -300 1000 -230 {}
+N 1000 -300 1080 -300 {}
+N 1200 -200 1160 -200 {}
+N 1240 -170 1240 0 {}
+N 1240 -200 1280 -200 {}
+N 1280 -200 1280 0 {}
+N 1240 -480 1240 -600 {}
+N 1240 -420 1240 -300 {}
+N 1240 -300 1240 -230 {}
+N 1240 -300 1320 -300 {}
+N 1460 -200 1420 -200 {}
+N 1500 -170 1500 0 {}
+N 1500 -200 1540 -200 {}
+N 1540 -200 1540 0 {}
+N 1500 -480 1500 -600 {}
+N 1500 -420 1500 -300 {}
+N 1500 -300 1500 -230 {}
+N 1500 -300 1580 -300 {}
+N 1700 -200 1660 -200 {}
+N 1740 -170 1740 0 {}
+N 1740 -200 1780 -200 {}
+N 1780 -200 1780 0 {}
+N 1740 -480 1740 -600 {}
+N 1740 -420 1740 -300 {}
+N 1740 -300 1740 -230 {}
+N 1740 -300 1820 -300 {}
+N 0 -600 1000 -600 {}
+N 1000 -600 1240 -600 {}
+N 1240 -600 1500 -600 {}
+N 1500 -600 1740 -600 {}
+N 1740 -600 1880 -600 {}
+N 0 0 220 0 {}
+N 220 0 260 0 {}
+N 260 0 1000 0 {}
+N 1000 0 1040 0 {}
+N 1040 0 1240 0 {}
+N 1240 0 1280 0 {}
+N 1280 0 1500 0 {}
+N 1500 0 1540 0 {}
+N 1540 0 1740 0 {}
+N 1740 0 1780 0 {}
+N 1780 0 1880 0 {}
+
+C {iopin.sym} 0 -400 0 1 {name=p1 lab=in_p}
+C {iopin.sym} 0 -460 0 1 {name=p2 lab=in_n}
+C {iopin.sym} 2080 -560 0 0 {name=p3 lab=out_p}
+C {iopin.sym} 2080 -520 0 0 {name=p4 lab=out_n}
+C {iopin.sym} 2080 -480 0 0 {name=p5 lab=lo_p}
+C {iopin.sym} 2080 -440 0 0 {name=p6 lab=lo_n}
+C {iopin.sym} 0 -200 0 1 {name=p7 lab=ibias}
+C {iopin.sym} 0 -600 0 1 {name=p8 lab=vdd}
+C {iopin.sym} 0 0 0 1 {name=p9 lab=vss}
+C {lab_pin.sym} 2000 -560 0 0 {name=l1 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2000 -520 0 0 {name=l2 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2000 -480 0 0 {name=l3 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 2000 -440 0 0 {name=l4 sig_type=std_logic lab=lo_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 360 -270 2 0 {name=RB1 model=rhigh w=0.5u l=2u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 360 -340 0 0 {name=l5 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/rhigh.sym} 440 -270 2 0 {name=RB2 model=rhigh w=0.5u l=2u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 440 -340 0 0 {name=l6 sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/cap_cmim.sym} 600 -370 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -300 0 0 {name=l7 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/cap_cmim.sym} 700 -430 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -300 0 0 {name=l8 sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/cap_cpara.sym} 520 -370 0 0 {name=CW_in_p model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 520 -340 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 660 -430 0 0 {name=CW_in_n model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 660 -400 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -270 0 0 {name=CW_gate_p model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 600 -240 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -270 0 0 {name=CW_gate_n model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 700 -240 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M1 l=0.13u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -200 0 0 {name=l13 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R1 model=rppd w=2u l=1.65u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 1 {name=l14 sig_type=std_logic lab=out_n}
+C {sg13g2_pr/cap_cpara.sym} 1080 -270 0 0 {name=CW_out_n model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 -240 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -200 0 0 {name=M2 l=0.13u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 -200 0 0 {name=l16 sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/rppd.sym} 1240 -450 0 0 {name=R2 model=rppd w=2u l=1.65u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1320 -300 0 1 {name=l17 sig_type=std_logic lab=out_p}
+C {sg13g2_pr/cap_cpara.sym} 1320 -270 0 0 {name=CW_out_p model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 -240 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=M3 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -200 0 0 {name=l19 sig_type=std_logic lab=gate_p}
+C {sg13g2_pr/rppd.sym} 1500 -450 0 0 {name=R3 model=rppd w=2u l=2.4u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1580 -300 0 1 {name=l20 sig_type=std_logic lab=lo_n}
+C {sg13g2_pr/cap_cpara.sym} 1580 -270 0 0 {name=CW_lo_n model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1580 -240 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M4 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -200 0 0 {name=l22 sig_type=std_logic lab=gate_n}
+C {sg13g2_pr/rppd.sym} 1740 -450 0 0 {name=R4 model=rppd w=2u l=2.4u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1820 -300 0 1 {name=l23 sig_type=std_logic lab=lo_p}
+C {sg13g2_pr/cap_cpara.sym} 1820 -270 0 0 {name=CW_lo_p model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1820 -240 0 1 {name=l24 sig_type=std_logic lab=vss}
