@@ -59,6 +59,8 @@ def read_wrdata(path, signals):
     """Time and signal columns of an ngspice wrdata file written with
     wr_singlescale set: one time column, then one column a vector."""
     rows = read_columns(path, 1 + signals)
+    # A run stopped and resumed repeats the point at each stop; keep the last.
+    rows = [row for row, following in zip(rows, rows[1:]) if following[0] != row[0]] + rows[-1:]
     time = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not increase")

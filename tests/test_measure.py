@@ -163,9 +163,16 @@ def test_garbled_files_fail(tmp_path):
     (tmp_path / "chain.txt").write_text("0 0.1 0 0\n1e-12 0.2 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "chain.txt", 3)
-    (tmp_path / "chain.txt").write_text("0 0.1 0 0\n0 0.2 0 0\n")
+    (tmp_path / "chain.txt").write_text("1e-12 0.1 0 0\n0 0.2 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "chain.txt", 3)
+
+
+def test_point_repeated_at_a_stop_is_merged(tmp_path):
+    (tmp_path / "swing.txt").write_text("0 0.1 0\n1e-12 0.2 0\n1e-12 0.3 1\n2e-12 0.4 1\n")
+    time, (tank, enable) = measure.read_wrdata(tmp_path / "swing.txt", 2)
+    assert time == [0, 1e-12, 2e-12]
+    assert tank == [0.1, 0.3, 0.4]
 
 
 def test_chain_needs_the_supply(tmp_path, monkeypatch):
