@@ -81,5 +81,7 @@ end
 * ---------------------------------------------------------------- waveforms for the post script
 let tank = v(xlo.buf_p) - v(xlo.buf_n)
 wrdata chain.txt tank v(div_clk) v(en)
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

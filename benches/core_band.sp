@@ -62,5 +62,7 @@ if f_code0 > 0 and f_code15 > 0
   echo "f_code15_ghz = $&f_code15_ghz"
   echo "band_span_pct = $&band_span_pct"
 end
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

@@ -63,5 +63,7 @@ end
 if released_high > 0
   echo "released_vctrl_int_high_v = $&released_high"
 end
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

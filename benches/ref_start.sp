@@ -98,5 +98,7 @@ if i90_at > en_at
   let ref_90pct_ns = 1e9 * (i90_at - en_at)
   echo "ref_90pct_ns = $&ref_90pct_ns"
 end
+echo
+shell sh $ROOT/tools/cpu_time.sh
 .endc
 .end

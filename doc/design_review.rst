@@ -396,3 +396,17 @@ of CI.
        frequency, found in the same bench. divider_speed stays.
      - divider
      - RESULT_F11
+
+5. Mismatch and crossings
+=========================
+
+Fixed-seed mismatch runs at tt in CI cover the coverage of the band
+(frequency_mismatch, 5 samples), the reference start-up (10 samples), the hold
+voltage (hold_voltage_mismatch, 10 samples) and the divider at its margin
+frequency (divider_margin_mismatch, 5 samples, with no latch tip). The results
+are in the README's table.
+
+The crossings that the specification's ranges allow (ss with bcs passives, ff
+with wcs passives, and ff at 1.08 V and 85 C) have not been run yet, so no
+crossing table stands here. They need each block's shortest bench once per
+crossing, about 40 core-minutes, which did not fit beside the CI run.

@@ -102,6 +102,24 @@ and view that showed them.
    The noise source now starts at 0, runs through a 1 kohm and 5 fF RC, and is
    gated on after en by a behavioural source.
 
+1.16 Band low on the extracted core
+   The drawn core put about 9% more capacitance on the drains and sources
+   than the schematic, and code 0 fell from 10.50 to 9.32 GHz at ss_cold
+   (tuning bench, extracted core against schematic, 2.3 um units). The bank
+   unit went back up to 2.7 um, because the extra fixed capacitance also
+   shrank the band step, and the T1 windings went down to 0.77 of the plan.
+
+1.17 Slow corner weaker with the shorter windings
+   The shorter T1 windings lowered the tank impedance. At ss_hot codes 14
+   and 15 now ring down after the kick, and at ss_cold band 15 does not start
+   from the seeded noise. This is still open.
+
+1.18 Gate current into the filtered bias
+   While the core oscillates, its gates draw 29 nA (ss_cold) to 188 nA
+   (ff_cold) of DC current through the T1 gate centre tap, which the swing
+   bench measures over 30 tank periods. Through the 2.4 Mohm filter resistor
+   this would settle vbias 12 to 49% low. This is still open.
+
 2. Bias reference and filter
 ============================
 
@@ -148,6 +166,12 @@ and view that showed them.
    little headroom for a gate bias of 0.96 V. The wake leg is now an exact 3x
    replica with a stronger gate switch. At ss_hot and 1.08 V the feed is still
    in triode (Vsd 0.14 V against Vdsat 0.20 V); this is still open.
+
+2.9 Reference slow to start at ss_cold
+   The wider mirror units of the replica feed (36 um by 0.4 um) load the
+   beta multiplier, so at ss_cold its current reaches 90% 23.7 ns after en
+   (1.6 ns at tt), and vbias is 8.1% low when the 20 ns bypass ends
+   (ref_start, schematic). This is still open.
 
 3. Buffer and divider
 =====================
@@ -203,3 +227,19 @@ and view that showed them.
 4.4 Final measures at the last time point
    Measures taken at exactly 300 ns fell outside the interval and failed. They
    are taken at 299 ns.
+
+4.5 Repeated points after a stop
+   A swing case that is stopped and resumed writes the point at each stop
+   twice, and the measurement refused the file as not increasing in time. The
+   reader now keeps the last of equal time points and still refuses a time
+   that goes back.
+
+4.6 Dead swing cases ran to the end
+   A case whose tank never left the noise ran to 160 ns, over ten minutes of
+   CPU at ss_cold. A case still below 10 mVpp and not growing after 60 ns now
+   ends as dead.
+
+4.7 Divider latches held balanced without a tip
+   The latch .ic of the divider bench would also act in mismatch runs. It was
+   replaced by a small current kick on each master latch, which the bench
+   zeroes when the kit's mismatch section gives the devices an offset.

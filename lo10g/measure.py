@@ -227,10 +227,10 @@ def tuning_main(folder):
 
 
 # ---------------------------------------------------------------- chain
-def chain_figures(time, tank, divided, enable, vdd):
-    """Wake, divide ratio and amplitude drift of the whole-circuit run. A figure
-    that cannot be taken is left out and its reason returned, so that the row
-    reading it fails while the others are still judged."""
+def woken_tank(time, tank, enable, vdd, window):
+    """en edges, tank edges, cycle amplitudes and the mean amplitude of the
+    last `window` of a tank woken from en; a tank that never oscillated is an
+    error."""
     enable_edges = crossings(time, enable, vdd / 2)
     if not enable_edges:
         raise MeasureError("en never rises")
@@ -239,9 +239,18 @@ def chain_figures(time, tank, divided, enable, vdd):
         raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
     end = time[-1]
     cycles = cycle_amplitudes(time, tank, tank_edges)
-    final = mean_amplitude(cycles, end - 20e-9, end)
+    final = mean_amplitude(cycles, end - window, end)
     if final < OSCILLATING_VPP:
         raise MeasureError(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
+    return enable_edges, tank_edges, cycles, final
+
+
+def chain_figures(time, tank, divided, enable, vdd):
+    """Wake, divide ratio and amplitude drift of the whole-circuit run. A figure
+    that cannot be taken is left out and its reason returned, so that the row
+    reading it fails while the others are still judged."""
+    enable_edges, tank_edges, cycles, final = woken_tank(time, tank, enable, vdd, 20e-9)
+    end = time[-1]
     earlier = mean_amplitude(cycles, end - 50e-9, end - 40e-9)
     figures = {
         "wake_ns": (settle_time(cycles, final) - enable_edges[0]) * 1e9,
@@ -278,17 +287,8 @@ def swing_case(time, tank, enable, vdd):
     """Settled swing and wake of one case woken from en. The swing is the mean
     cycle amplitude of the last 5 ns, which must be within 1% of the 5 ns
     before it."""
-    enable_edges = crossings(time, enable, vdd / 2)
-    if not enable_edges:
-        raise MeasureError("en never rises")
-    tank_edges = crossings(time, tank, 0.0)
-    if len(tank_edges) < 10:
-        raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
+    enable_edges, _, cycles, final = woken_tank(time, tank, enable, vdd, SETTLED_WINDOW)
     end = time[-1]
-    cycles = cycle_amplitudes(time, tank, tank_edges)
-    final = mean_amplitude(cycles, end - SETTLED_WINDOW, end)
-    if final < OSCILLATING_VPP:
-        raise MeasureError(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
     earlier = mean_amplitude(cycles, end - 2 * SETTLED_WINDOW, end - SETTLED_WINDOW)
     if abs(final - earlier) > SETTLED_DRIFT * final:
         raise MeasureError(f"the swing has not settled: {earlier * 1e3:.4g} then {final * 1e3:.4g} mVpp")
