@@ -262,7 +262,7 @@ others from hand calculation.
      - The replica is one 0.8 um finger of the core device. The tuning bench
        prints the replica's Vds margin at every corner (row
        replica_headroom).
-     - RESULT_P4
+     - CI: replica Vds margin 260.6 (tt), 160.3 (ss_cold), 93.3 (ss_hot), 426.3 mV (ff_cold). Met.
    * - P5
      - rdeg measures 44.7 ohm, not 40 ohm, because of its contact heads.
      - minor
@@ -327,14 +327,14 @@ of CI.
        (section 3). The reference itself still falls at slow and cold.
      - swing prints the core current per case, tuning prints the replica's
        Vds margin
-     - RESULT_F2
+     - CI, swing: core current at code 0 and Vctrl 0.3 V is 4.34 mA (tt), 1.54 mA (ss_cold) and 5.12 mA (ff_cold), so the spread is still about 3.3 times. Band 15 does not start at ss_cold. Open, pending.
    * - F3
      - Wake was judged at band 8 alone.
      - serious
      - The swing bench wakes codes 0 and 15 at both Vctrl ends from en and
        the seeded noise, with no kick. Row wake_all_codes.
      - swing
-     - RESULT_F3
+     - CI, swing: band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
    * - F4
      - Leaf schematics were typed out from SPICE device lists.
      - serious
@@ -351,14 +351,14 @@ of CI.
        100 mVpp and falls by at most 2%. A dead point fails the coverage
        figure.
      - tuning (dead_points)
-     - RESULT_F5
+     - CI, tuning: 5 dead points at ss_cold and 7 at ss_hot (codes 13 to 15 below 100 mVpp), which refuse the coverage figure. 0 at tt and ff_cold.
    * - F6
      - The stand-in moved the tuning room and hid a 1.44% band step.
      - moderate
      - Rows judged on the real path. Band unit and varactor resized (section
        3).
      - tuning
-     - RESULT_F6
+     - CI, tuning on the extracted core: band step 0.93% (tt) and 0.86% (ff_cold), room above 2.39% and 2.51%, room below 0.97% and 1.13% (missed). ss_cold and ss_hot refused by dead points.
    * - F7
      - vbias drifted off the reference while the core oscillated, and the row
        read a quarter of it.
@@ -367,7 +367,7 @@ of CI.
        30 tank periods, and the row judges that current times the filter
        resistor.
      - swing (vbias_settled_offset_pct)
-     - RESULT_F7
+     - CI, swing: the gates draw 29 nA (ss_cold) to 188 nA (ff_cold), which settles vbias 12 to 49% low through 2.4 Mohm. Open, pending.
    * - F8
      - Figures did not say which bias fed the bench.
      - minor
@@ -387,7 +387,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - RESULT_F10
+     - The CI run took about 125 minutes on 8 cores. Open; the README names the benches that dominate.
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.
@@ -395,7 +395,7 @@ of CI.
      - Row divider_margin at 1.15 times the corner's own highest tank
        frequency, found in the same bench. divider_speed stays.
      - divider
-     - RESULT_F11
+     - CI, divider: margin row met at tt (31.9983 at 12.33 GHz) and ff_cold (31.9989 at 12.71 GHz), no division at ss_cold and ss_hot (11.99 and 11.97 GHz). Open, pending.
 
 5. Mismatch and crossings
 =========================
