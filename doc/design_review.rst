@@ -387,7 +387,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - The CI run took about 125 minutes on 8 cores. Open; the README names the benches that dominate.
+     - The CI run took about 105 minutes on 8 cores and ended in SIGNOFF FAIL, because the swing run at ss_cold timed out. Open; the README names the benches that dominate.
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.

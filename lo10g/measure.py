@@ -275,7 +275,12 @@ def chain_main(folder):
     if not math.isfinite(vdd) or vdd <= 0:
         raise MeasureError("SIGNOFF_VDD is not set")
     time, (tank, divided, enable) = read_wrdata(Path(folder) / "chain.txt", 3)
-    return chain_figures(time, tank, divided, enable, vdd)
+    # A dead tank is a result of the design, not of the run: its rows get no
+    # figure and fail, while the figures ngspice printed still stand.
+    try:
+        return chain_figures(time, tank, divided, enable, vdd)
+    except MeasureError as error:
+        return {}, [f"tank: {error}"]
 
 
 # ---------------------------------------------------------------- swing

@@ -287,3 +287,12 @@ def test_swing_command_prints_the_least_swing_and_latest_wake(tmp_path):
 def test_swing_needs_the_supply(tmp_path):
     result = run_command("swing", tmp_path)
     assert result.returncode != 0
+
+
+def test_dead_tank_leaves_the_chain_figures_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    lines = [f"{k * 1e-11:.6e} {1e-4 * (-1) ** k:.6e} 0 {1.08 if k > 10 else 0}" for k in range(400)]
+    (tmp_path / "chain.txt").write_text("\n".join(lines) + "\n")
+    figures, missing = measure.chain_main(tmp_path)
+    assert figures == {}
+    assert missing and "does not oscillate" in missing[0]

@@ -65,8 +65,8 @@ schematic blocks around it unless noted.
 | frequency, coverage margin (MHz) | >= 0 | 289.2 | refused, 5 dead points | refused, 7 dead points | 27.0 | tuning | missed at ss_cold and ss_hot |
 | frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 286.0 to 290.3 | | | | tuning | met |
 | wake, band 8 (ns) | <= 150 | 17.1 | no oscillation | 51.1 | 10.6 | chain | missed at ss_cold |
-| swing at the buffer input (mVpp) | >= 400 at ss_cold | | SWING_SS | | | swing | missed |
-| wake_all_codes (ns) | <= 150 | WAKE_TT | not started | WAKE_SH | WAKE_FF | swing | missed at ss_cold |
+| swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 513.5 | 355 at code 0, band 15 dead, run timed out | band 15 dead | 779.1 | swing | missed |
+| wake_all_codes (ns) | <= 150 | 16.3 | band 15 dead | band 15 dead | 7.7 | swing | missed at ss_cold and ss_hot |
 | power (mW) | < 15 at tt | 13.75 | 5.86 | 8.82 | 19.02 | chain | met |
 | chain_typical, divide ratio | 31.84 to 32.16 at tt | 32.0000 | | | | chain | met |
 | chain, divide ratio | 31.84 to 32.16 | 32.0000 | no oscillation | no division | 32.0000 | chain | missed at ss_cold and ss_hot |
@@ -78,7 +78,7 @@ schematic blocks around it unless noted.
 | hold_isolation, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
 | divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 34.14 | no division | no division | 31.9987 | divider | missed at tt, ss_cold, ss_hot |
 | divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9983 at 12.33 GHz | no division at 11.99 GHz | no division at 11.97 GHz | 31.9989 at 12.71 GHz | divider | missed at ss_cold and ss_hot |
-| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | DMM | | | | divider | DMMSTATE |
+| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9956 to 31.9999 | | | | divider | met |
 | standby_current (uA) | <= 10 | 0.264 | 0.006 | 1.088 | 0.262 | divider | met |
 | headroom_buffer (mV) | >= 50 | 465.5 | 536.8 | 483.0 | 434.8 | divider | met |
 | headroom_latch (mV) | >= 50 | 18.6 | 0.2 | -82.3 | 135.3 | divider | missed at tt, ss_cold, ss_hot |
@@ -87,13 +87,21 @@ schematic blocks around it unless noted.
 | band_step (%) | <= 1.2 | 0.928 | refused | refused | 0.858 | tuning | refused at ss_cold and ss_hot |
 | room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.51 | tuning | refused at ss_cold and ss_hot |
 | room_below_hold (%) | >= 2 | 0.97 | refused | refused | 1.13 | tuning | missed |
-| core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | STRESS_TT | STRESS_SC | STRESS_SH | STRESS_FF | swing | STRESSSTATE |
+| core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.12 | run timed out | 1.08 / 1.08 / 0.94 | 1.35 / 1.35 / 1.33 | swing | met where measured; ss_cold timed out |
 | vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.03 | -8.10 | -3.82 | +1.13 | ref_start | missed at ss_cold, ss_hot, ff_cold |
-| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | VEND_TT | VEND_SC | VEND_SH | VEND_FF | swing | missed |
+| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -46.7 | run timed out | -38.5 | -48.6 | swing | missed |
 | calibration_time, calibration_band, agreement | | | | | | | open (model, search and benches) |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | open (cocotb bench, reset test, flow) |
 | phase_noise (stretch) | <= -105 dBc/Hz | | | | | | open |
 | band_span, core off (%) | >= 8.33 | 12.04 | 12.76 | 12.69 | 11.27 | core_band (vco_core.toml) | met |
+
+The CI run that made this table ended in `SIGNOFF FAIL`, not `SIGNOFF OPEN`.
+Two causes are outside the pending list. The swing bench at ss_cold timed out
+after 60 minutes, so the stress rows got no figure there. The whole-circuit
+measurement also stopped with an error on the dead tank at ss_cold. Since
+that run, the swing time-out is 120 minutes, and the measurement leaves a dead
+tank's figures out so that the rows concerned fail. Neither change has been
+through CI yet.
 
 The CPU time of each bench, one ngspice thread, as printed by the bench itself
 in the CI run, is listed below with the budget that CI plans for it.
@@ -103,11 +111,11 @@ in the CI run, is listed below with the budget that CI plans for it.
 | tuning | whole analog path at rest, 48 kicked points | 21 to 24 | 4 corners and 5 samples | 210 |
 | divider | VCO for f_max, then buffer and divide-by-32 | 19 to 20 | 4 corners and 5 samples | 180 |
 | chain | whole macro with lo_cal co-simulated, 300 ns | about 40 (not printed in that run) | 4 corners | 160 |
-| swing | whole analog path woken from en, 4 cases | CPU_SWING | 4 corners | SWING_CM |
+| swing | whole analog path woken from en, 4 cases | 29 to 30, ss_cold over 60 | 4 corners | 180 |
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
 | core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
 
-The whole CI run took about CI_MIN minutes on 8 cores against the 30 minutes
+The whole CI run took about 105 minutes on 8 cores against the 30 minutes
 aimed at. The tuning and divider benches dominate, each carrying five
 mismatch samples, and the extracted core (226 devices, every varactor and
 switch finger apart) roughly doubled every bench that holds it. Shorter tuning
