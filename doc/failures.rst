@@ -202,6 +202,15 @@ and view that showed them.
    Without mismatch every latch of the divider bench starts exactly balanced
    and never moves, so the bench tips one master of each stage with .ic.
 
+3.6 First latch short of headroom on the real bias
+   Fed from bias_ref instead of an ideal 80 uA mirror, the 10 GHz latch's
+   clock switches kept -32 mV above Vdsat at tt and the latch stopped
+   dividing above about 11 GHz. Lower loads (700 ohm), a 0.4 um bias diode,
+   12 um clock switches and a 9 um tracking pair bring tt to 18.6 mV and
+   divide at 12.33 GHz, but ss_cold and ss_hot still do not divide, because
+   the reference gives the latches a third less current there (divider bench,
+   CI). This is still open.
+
 4. Whole circuit
 ================
 
@@ -243,3 +252,15 @@ and view that showed them.
    The latch .ic of the divider bench would also act in mismatch runs. It was
    replaced by a small current kick on each master latch, which the bench
    zeroes when the kit's mismatch section gives the devices an offset.
+
+4.8 Swing run timed out at ss_cold
+   In the CI run the swing bench at ss_cold passed its 60-minute limit,
+   because one case grew too slowly to be called dead and ran to 160 ns, so
+   the stress rows got no figure at that corner. The bench now has 120
+   minutes.
+
+4.9 Dead tank stopped the whole-circuit measurement
+   At ss_cold the chain's tank never oscillated, and the measurement exited
+   with an error instead of a result, so the wake row was an error rather than
+   a miss. A dead tank now leaves the wake and ratio figures out and the run's
+   other figures stand. A missing en edge is still an error.

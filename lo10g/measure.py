@@ -30,6 +30,10 @@ class MeasureError(Exception):
     pass
 
 
+class DeadTank(MeasureError):
+    """The tank never oscillated: a result of the design, not a broken run."""
+
+
 # ---------------------------------------------------------------- files
 def read_columns(path, count):
     """Rows of `count` numbers from a whitespace table; anything else is an error."""
@@ -236,12 +240,12 @@ def woken_tank(time, tank, enable, vdd, window):
         raise MeasureError("en never rises")
     tank_edges = crossings(time, tank, 0.0)
     if len(tank_edges) < 10:
-        raise MeasureError(f"the tank made only {len(tank_edges)} cycles")
+        raise DeadTank(f"the tank made only {len(tank_edges)} cycles")
     end = time[-1]
     cycles = cycle_amplitudes(time, tank, tank_edges)
     final = mean_amplitude(cycles, end - window, end)
     if final < OSCILLATING_VPP:
-        raise MeasureError(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
+        raise DeadTank(f"the tank does not oscillate: {final * 1e3:.3g} mVpp at the end")
     return enable_edges, tank_edges, cycles, final
 
 
@@ -279,7 +283,7 @@ def chain_main(folder):
     # figure and fail, while the figures ngspice printed still stand.
     try:
         return chain_figures(time, tank, divided, enable, vdd)
-    except MeasureError as error:
+    except DeadTank as error:
         return {}, [f"tank: {error}"]
 
 

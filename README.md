@@ -110,7 +110,7 @@ in the CI run, is listed below with the budget that CI plans for it.
 |---|---|---|---|---|
 | tuning | whole analog path at rest, 48 kicked points | 21 to 24 | 4 corners and 5 samples | 210 |
 | divider | VCO for f_max, then buffer and divide-by-32 | 19 to 20 | 4 corners and 5 samples | 180 |
-| chain | whole macro with lo_cal co-simulated, 300 ns | about 40 (not printed in that run) | 4 corners | 160 |
+| chain | whole macro with lo_cal co-simulated, 300 ns | 39 to 56, read off the process table (the bench printed no CPU time in that run) | 4 corners | 200 |
 | swing | whole analog path woken from en, 4 cases | 29 to 30, ss_cold over 60 | 4 corners | 180 |
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
 | core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
