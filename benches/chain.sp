@@ -53,7 +53,7 @@ itank xlo.xvco.d_p xlo.xvco.d_n dc 0 trrandom(2 10p 30n 1.86u 0)
 * one run; two earlier netlists gave 32.0001 at 1e-4 and 32.0002 at 1e-3.
 .option reltol=1e-3
 .tran 2p 300n 0 2p
-.save v(vdd) v(xlo.buf_p) v(xlo.buf_n) v(div_clk) v(en) v(xlo.vbias) v(xlo.vbias_raw) v(xlo.b3) i(vdd) i(vvco)
+.save v(vdd) v(xlo.buf_p) v(xlo.buf_n) v(div_clk) v(en) v(xlo.vbias) v(xlo.vp) v(xlo.vpf) v(xlo.b3) i(vdd) i(vvco)
 
 .control
 set num_threads=1
@@ -65,16 +65,17 @@ meas tran supply_ma   avg  i(vdd)             from=250n to=300n
 meas tran core_ma     avg  i(vvco)            from=250n to=300n
 meas tran supply_v    find v(vdd)             at=299n
 meas tran vbias_end   find v(xlo.vbias)       at=299n
-meas tran vbias_ref   find v(xlo.vbias_raw)   at=299n
+meas tran gate_free   find v(xlo.vp)          at=299n
+meas tran gate_held   find v(xlo.vpf)         at=299n
 meas tran band3_level find v(xlo.b3)          at=299n
-if ( supply_ma < 0 & core_ma < 0 & vbias_ref > 0.1 )
+if ( supply_ma < 0 & core_ma < 0 & vbias_end > 0.1 )
   let power = -1000 * (supply_ma + core_ma) * supply_v
   let core = -1000 * core_ma
-  let vbias_error = 100 * (vbias_end - vbias_ref) / vbias_ref
+  let held_error = 1000 * (gate_held - gate_free)
   let band3_share = band3_level / supply_v
   echo "power_mw = $&power"
   echo "core_current_ma = $&core"
-  echo "vbias_error_end_pct = $&vbias_error"
+  echo "replica_gate_error_mv = $&held_error"
   echo "band3_share = $&band3_share"
 end
 

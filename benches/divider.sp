@@ -38,8 +38,8 @@ Xdrv2     b2       band_in vdd 0 sg13g2_buf_1
 Xdrv3     b3       band_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- oscillator bias path and tuning input
-Xvref     vdd 0 ven vbypass vbias_raw_vco vib_buf vib_div1 vib_div2 vib_conv bias_ref
-Xvfilter  vbias_raw_vco vbias_vco vbypass ven 0 bias_filter
+Xvref     vdd 0 ven vbypass vbias_vco vib_buf vib_div1 vib_div2 vib_conv vvp vvpf bias_ref
+Xvfilter  vvp vvpf vbypass ven vdd 0 bias_filter
 Xvhold    vdd 0 ven vhold vctrl vctrl_int vctrl_hold
 Vctrl_src vctrl_src 0 0.3
 Rctrl     vctrl_src vctrl 10k
@@ -80,8 +80,8 @@ Xen_buf  en       en_in  vdd 0 sg13g2_buf_1
 Xbyp_buf bypass   byp_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- bias path
-Xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-Xfilter vbias_raw vbias bypass en 0 bias_filter
+Xref    vdd 0 en bypass vbias ibias_buf ibias_div1 ibias_div2 ibias_conv vp vpf bias_ref
+Xfilter vp vpf bypass en vdd 0 bias_filter
 
 * ---------------------------------------------------------------- tank signal
 * 100 ohm differential source at the level of the T2 centre tap (vss)

@@ -24,8 +24,8 @@ xbufbyp  bypass byp_a  vdd 0 sg13g2_buf_1
 xbufhold hold   hold_a vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- blocks
-xref    vddref 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-xfilter vbias_raw vbias bypass en 0 bias_filter
+xref    vddref 0 en bypass vbias ibias_buf ibias_div1 ibias_div2 ibias_conv vp vpf bias_ref
+xfilter vp vpf bypass en vddref 0 bias_filter
 xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
 xvar1 0 vctrl_int 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 m=1 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 xvar2 0 vctrl_int 0 0 sg13_lv_nmos w=20u l=0.25u ng=10 m=1 as=4.4p ad=3.8p ps=28.4u pd=23.8u

@@ -28,10 +28,12 @@ xdrv2  b2 band_in vdd 0 sg13g2_buf_1
 xdrv3  b3 band_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- bias path and tuning input
-xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-xfilter vbias_raw vbias_filter bypass en 0 bias_filter
-* probe of the DC current that the core draws from the filtered bias
-vleak   vbias_filter vbias 0
+xref    vdd 0 en bypass vbias_out ibias_buf ibias_div1 ibias_div2 ibias_conv vp vpf bias_ref
+xfilter vp vpf bypass en vdd 0 bias_filter
+* probe of the DC current that the core draws from the gate bias
+vleak   vbias_out vbias 0
+* test current for the output resistance of the gate bias, zero in the runs
+itest   vbias_out 0 dc 0
 xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
 vctrl   vctrl_src 0 0.3
 rctrl   vctrl_src vctrl 10k
@@ -64,13 +66,26 @@ xdiv  out_p out_n div_p div_n ibias_div1 vdd 0 cml_div2
 set num_threads=1
 set wr_singlescale
 option noinit
-save vdd en vbias_raw vleak#branch @n.xfilter.xr1.nr1[r_dc] buf_p buf_n vctrl_int b0 b1 b2 b3 vvco#branch xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd en vbias_out vleak#branch buf_p buf_n vctrl_int b0 b1 b2 b3 vvco#branch xvco.d_p xvco.d_n xvco.g_p xvco.g_n xvco.s_p xvco.s_n xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
-let filter_r = @n.xfilter.xr1.nr1[r_dc]
-set filter_ohm = "$&filter_r"
+
+* The gate current of the oscillating core flows into the replica diode. Its
+* output resistance comes from two operating points with en held high, and
+* an output below 0.3 V means the reference found its zero-current state.
+alter @ven_src[pwl] = [ 0 $supply 1 $supply ]
+op
+let bias_now = v(vbias_out)
+set bias_free = "$&bias_now"
+alter itest dc = 1e-6
+op
+let bias_ohm = ($bias_free - v(vbias_out))/1e-6
+set bias_ohm = "$&bias_ohm"
+alter itest dc = 0
+alter @ven_src[pwl] = [ 0 0 5.005e-9 0 5.105e-9 $supply ]
+echo "gate bias output resistance $bias_ohm ohm at $bias_free V"
 set vgs_peak = -10
 set vgd_peak = -10
 set vds_peak = -10
@@ -136,10 +151,9 @@ foreach code 0 15
     end
     wrdata swing_{$code}_{$control}.txt tank v(en)
 
-    * The core's DC gate current flows through the filter resistor, and its
-    * drop is the offset that vbias settles to long after this window. The
-    * probe also carries milliamps of carrier current, so the average is taken
-    * over exactly 30 tank periods.
+    * The core's DC gate current times the output resistance of the gate bias
+    * is the offset that vbias settles to. The probe also carries milliamps of
+    * carrier current, so the average is taken over exactly 30 tank periods.
     let leak = 1e3
     let reference = -1
     let period_a = -1
@@ -149,10 +163,10 @@ foreach code 0 15
     if period_b > period_a and period_a > 0
       meas tran leak avg vleak#branch from=period_a to=period_b
     end
-    meas tran reference avg v(vbias_raw) from=settled_from to=settled_to
-    if abs(leak) < 1 and reference > 0 and $filter_ohm > 0
+    meas tran reference avg v(vbias_out) from=settled_from to=settled_to
+    if abs(leak) < 1 and reference > 0.3 and $bias_free > 0.3 and $bias_ohm > 0
       let leak_na = 1e9*leak
-      let offset = -100*leak*$filter_ohm/reference
+      let offset = -100*leak*$bias_ohm/reference
       echo "case code $code vctrl $control: gate current $&leak_na nA, settled vbias offset $&offset %"
       if abs(offset) > abs($offset_worst)
         set offset_worst = "$&offset"

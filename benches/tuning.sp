@@ -34,8 +34,8 @@ xdrv2  b2 band2_in vdd 0 sg13g2_buf_1
 xdrv3  b3 band3_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- bias path and tuning input
-xref    vdd 0 en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-xfilter vbias_raw vbias bypass en 0 bias_filter
+xref    vdd 0 en bypass vbias ibias_buf ibias_div1 ibias_div2 ibias_conv vp vpf bias_ref
+xfilter vp vpf bypass en vdd 0 bias_filter
 xhold   vdd 0 en hold vctrl vctrl_int vctrl_hold
 vctrl   vctrl_src 0 0.3
 rctrl   vctrl_src vctrl 10k
@@ -67,7 +67,7 @@ xwind wind_a 0 wind_ct wind_gp wind_gn 0 xfmr_t1
 .control
 set num_threads=1
 option noinit
-save vdd vbias_raw @n.xref.xmr1.nsg13_lv_pmos[vdss] vwind#branch buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
+save vdd vbias @n.xref.xmr1.nsg13_lv_pmos[vdss] vwind#branch buf_p buf_n vctrl_int b0 b1 b2 b3 xvco.xcore.x0_p xvco.xcore.x0_n xvco.xcore.x1_p xvco.xcore.x1_n xvco.xcore.x2_p xvco.xcore.x2_n xvco.xcore.x3_p xvco.xcore.x3_n
 
 * ---------------------------------------------------------------- winding Q
 ac lin 1 10G 10G
@@ -84,7 +84,7 @@ let supply_now = v(vdd)
 set supply = "$&supply_now"
 
 * replica output device, Vds above Vdsat with the bias settled
-let ref_margin = 1000*(v(vdd) - v(vbias_raw) - @n.xref.xmr1.nsg13_lv_pmos[vdss])
+let ref_margin = 1000*(v(vdd) - v(vbias) - @n.xref.xmr1.nsg13_lv_pmos[vdss])
 echo "ref_vds_margin_mv = $&ref_margin"
 shell rm -f tuning.txt
 set gs_peak = -10

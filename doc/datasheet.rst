@@ -12,9 +12,9 @@ lo10g 10 GHz wake-on-demand LO, datasheet
 lo10g is a 10 GHz local oscillator for a duty-cycled receiver on IHP SG13G2.
 A dual-transformer differential Colpitts core with no tail transistor and no
 cross-coupled pair is tuned by a 4-bit band bank at the drains and MOS
-varactors at the sources. A self-biased reference sets the gate bias through a
-bypassed RC filter, so the core reaches full swing within a few tens of
-nanoseconds of ``en``. A CML buffer drives the mixer, and a divide-by-32 chain
+varactors at the sources. A self-biased reference sets the gate bias from a
+replica of the core device, whose feed is filtered by a bypassed RC filter, so
+the core reaches full swing within a few tens of nanoseconds of ``en``. A CML buffer drives the mixer, and a divide-by-32 chain
 hands about 312 MHz to the calibration logic and to ``div_out``. Measured
 figures are in the README's results table, each with its run, corner and view.
 
@@ -63,15 +63,17 @@ cal_error           out        no valid band found (driven low, not built yet)
 Each leaf below is a wired xschem schematic in ``xschem/``, with the reason for
 each size beside its device. vco_core is also drawn in Magic
 (``layout/vco_core.tcl``), and its rows run on the extracted netlist. Currents
-are the typical-corner budget of the plan.
+are the typical-corner budget of the plan, with the bias_ref current of the
+plan change in the design review (section 5).
 
 ================  ===================================================  ==========
 Block             Function                                             Budget
 ================  ===================================================  ==========
 vco_core          Colpitts pair, C1, C2, 0.3 um source varactors,      3.0 mA
                   band bank of 2.7 um units
-bias_ref          beta multiplier, start-up, core replica, wake leg    0.10 mA
-bias_filter       2.2 Mohm rhigh, 0.45 pF, bypass, en pull-down        0
+bias_ref          beta multiplier, start-up, core replica, wake leg    0.27 mA
+bias_filter       4.6 Mohm rhigh, 0.2 pF on the replica feed's gate,   0
+                  bypass, en pull-up
 vctrl_hold        0.6 V pnpMPA reference, two transmission gates       0.10 mA
 cml_buffer        AC-coupled tail-less pairs to divider and mixer      2.5 mA
 cml_latch         10 GHz CML latch, AC-coupled clock                   1.25 mA

@@ -397,7 +397,141 @@ of CI.
      - divider
      - CI, divider: margin row met at tt (31.9983 at 12.33 GHz) and ff_cold (31.9989 at 12.71 GHz), no division at ss_cold and ss_hot (11.99 and 11.97 GHz). Open, pending.
 
-5. Mismatch and crossings
+5. Plan change: filter on the replica mirror gate
+=================================================
+
+The first landing placed the RC filter between the reference's gate bias and
+the T1 gate centre tap. While the core oscillates, its gate current (29 to
+188 nA, gate tunnelling at the peaks of Vgs and Vgd) flows through the
+2.4 Mohm filter resistor. The swing bench put the settled drop at 12 to 49% of
+the gate bias, so a core held on for some microseconds would lose most of its
+current. The reference also reached 90% only 23.7 ns after en at ss_cold, past
+the 20 ns bypass, so the filter froze a gate bias 8% low at ss_cold and 4% low
+at ss_hot for microseconds, and the core started at a third of its current.
+The changes below alter the blocks, ports and budgets of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 28
+
+   * - Item
+     - Architecture
+     - Change
+     - Reason
+   * - bias_filter place and ports
+     - Between vbias_raw and the T1 gate centre tap (in out bypass en vss).
+     - Between the reference's mirror gate vp and the gate vpf of the replica
+       feed MR1 alone (in out bypass en vdd vss). The replica diode drives
+       the T1 gate centre tap directly, so bias_ref's output is vbias and it
+       gains the ports vp and vpf.
+     - The gate current now flows into the replica diode, whose output
+       resistance is about 7 to 9 kohm, so 190 nA moves vbias by about
+       0.2%.
+   * - Filter values
+     - R at least 1.6 Mohm of rhigh, C at most 0.5 pF, corner below 200 kHz.
+     - 4.6 Mohm of rhigh (0.5 um by 1550 um), 0.2 pF of cap_cmim to VDD, so
+       the PMOS gate follows the supply. With the gate of MR1 the time
+       constant is about 3 us. A 4 um PMOS and a 1 um NMOS short R during the
+       bypass and while en is low, with a dummy against charge injection.
+       A 0.2 pF cap_cmim holds vbias at RF.
+     - A smaller C keeps the load on vp, which the bypass adds to the
+       reference's own gate node, light enough to settle within 20 ns.
+   * - Noise path
+     - The whole reference, replica included, filtered.
+     - The beta multiplier and the output mirrors are filtered. MR1, the
+       replica diode and its rhigh reach the gate bias unfiltered.
+     - The replica is the only way to a low-impedance gate bias without an
+       amplifier, whose offset alone would exceed 0.5%.
+   * - Reference speed
+     - One 20 uA unit in each beta-multiplier branch, mirror units 36 um by
+       0.4 um.
+     - Three units in each branch (MP1 and MP2 67.5 um by 0.25 um, MN1 6 um,
+       MN2 24 um, R1 one third), mirror units 22.5 um by 0.25 um. The unit
+       current stays about 23 uA at tt.
+     - The gate node vp carried about 1.4 pF, so the reference settled in
+       about 24 ns at ss_cold. The wider branches give three times the gm on
+       a node about half as heavy.
+   * - Wake leg
+     - A gate switch connects the leg's mirror gate to vp during the bypass.
+     - The leg's gate stays on vp. A 48 um PMOS switch in its drain connects
+       it to vbias during the bypass, while the foot switch of its three
+       replica diodes closes as before.
+     - Switching the gate moved about 0.5 pF from VDD onto vp at the start
+       of the bypass, and the reference current dipped to 80%.
+   * - bias_ref current
+     - 0.10 mA, 0.17 mA during wake.
+     - About 0.27 mA at tt (three units in each branch, four output units and
+       the 1.5-unit replica), 0.37 mA during wake.
+     - The speed of the reference at ss_cold. The macro stays below its
+       15 mW at tt.
+
+The change was reviewed by one reviewer who had only the specification, the
+architecture and the text above, in the form first written (a 5 Mohm filter,
+an en pull-up on vpf and no decoupling on vbias). The reviewer built small
+decks of their own on the kit. The findings, with the fixes taken, are listed
+below. The ref_start figures of the fixes come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Result
+   * - B1
+     - The bypass release leaves vbias off by 0.4 to 3.5% for microseconds,
+       because vpf reaches vbias with a gain of about 4.5 (sim). The 20 ns
+       figure does not see it.
+     - serious
+     - The dummy of the switch was sized on the ref_start bench, against an
+       operating point with en held high, to 1.5 um.
+     - Open at ss_cold. 300 ns after en vbias is within 0.1% of its
+       operating point at tt, ss_hot and ff_cold, and 1.2% low at ss_cold,
+       where vp lags by 3 mV when the bypass ends.
+   * - B2
+     - The en pull-up on vpf leaks 1.4 nA into 5 Mohm at ff, 1.08 V and 85 C,
+       so vbias sits 3.6% low (sim).
+     - serious
+     - The pull-up is gone. A NOR of bypass and enb closes the switch while
+       en is low, so vp's own pull-up holds vpf.
+     - Closed.
+   * - B3
+     - Noise at the gate tap at 1 MHz rises from 23.5 to 109 nV/rtHz at tt,
+       mostly the filter resistor's noise through the gain of MR1 (sim). The
+       pushing estimate puts the phase noise at -89 instead of -102 dBc/Hz
+       (hand).
+     - moderate
+     - None yet. It touches only the stretch row, whose bench comes with the
+       model.
+     - Open.
+   * - B4
+     - Read literally, the wake leg had no diodes of its own, so vbias rose
+       23 to 48% during the bypass (sim).
+     - serious as written
+     - The design keeps the switched replica diodes of the wake leg. The text
+       above now says so.
+     - Closed (text).
+   * - B5
+     - With the reviewer's core density MR1 keeps 40 mV above Vdsat at
+       ss_hot (sim).
+     - moderate
+     - The tuning bench prints the replica's Vds margin at every corner
+       (row replica_headroom).
+     - See the results table of the README.
+   * - B6
+     - Four wake units give 53.6 uA at ss_cold, below 60 uA (sim).
+     - minor
+     - The leg has 4.5 units, 64 uA at ss_cold.
+     - Closed.
+   * - B7
+     - The filter's time constant is about 3 us, not 1 us (sim).
+     - minor
+     - The text above and the schematic give 3 us.
+     - Closed.
+
+6. Mismatch and crossings
 =========================
 
 Fixed-seed mismatch runs at tt in CI cover the coverage of the band

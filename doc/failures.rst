@@ -118,7 +118,13 @@ and view that showed them.
    While the core oscillates, its gates draw 29 nA (ss_cold) to 188 nA
    (ff_cold) of DC current through the T1 gate centre tap, which the swing
    bench measures over 30 tank periods. Through the 2.4 Mohm filter resistor
-   this would settle vbias 12 to 49% low. This is still open.
+   this would settle vbias 12 to 49% low, and a core held on for some
+   microseconds would lose most of its current. The filter now sits on the
+   gate of the replica's feed (design review, section 5), so the gate current
+   flows into the replica diode, whose output resistance the swing bench
+   finds from two operating points (9.4 kohm at ss_cold, 7.8 kohm at ss_hot).
+   The settled offsets of the swing runs at ss_cold and ss_hot are below
+   0.1%.
 
 2. Bias reference and filter
 ============================
@@ -171,7 +177,44 @@ and view that showed them.
    The wider mirror units of the replica feed (36 um by 0.4 um) load the
    beta multiplier, so at ss_cold its current reaches 90% 23.7 ns after en
    (1.6 ns at tt), and vbias is 8.1% low when the 20 ns bypass ends
-   (ref_start, schematic). This is still open.
+   (ref_start, schematic). The filter then holds that error for microseconds,
+   so the swing bench started the core at ss_cold with a gate bias 65 mV low.
+   Three changes followed, each measured with the ref_start bench on the
+   schematic:
+
+   * Mirror units of 22.5 um by 0.25 um and a 0.2 pF kick capacitor: -1.9% at
+     ss_cold.
+   * The wake leg's gate switch moved 0.5 pF of gate charge from VDD onto vp
+     at the start of the bypass, and the reference current dipped to 80%. Its
+     gate now stays on vp and a PMOS switch in its drain turns it on, with the
+     kick back at 25 fF: +0.02% at ss_cold, -0.23 to -0.32% elsewhere.
+   * With the filter moved to the replica feed's gate (1.18), its 0.2 pF joins
+     vp during the bypass. Three units in each beta-multiplier branch, a
+     55 fF kick, a 1.5 um dummy on the filter switch and 0.2 pF on vbias
+     give -0.74% at ss_cold, +0.02% at tt, +0.10% at ss_hot and +0.31% at
+     ff_cold. ss_cold still misses the 0.5% row, and 300 ns after en it is
+     still 1.2% low, because vp lags by about 3 mV when the bypass ends.
+
+2.10 Reference current dips when the bypass ends
+   When the wake leg's drain switch opens, its drain rises to VDD and couples
+   into vp through the gate-drain capacitance, so the output currents dip by
+   about 15% for 10 ns. The filtered replica gate does not see the dip, but
+   the buffer and divider currents do, and ref_start's time to 90% now reads
+   the recovery from this dip (22 to 23 ns after en) instead of the first
+   rise (under 1 ns). This is still open.
+
+2.11 Pull-up on the filtered gate leaked into the filter
+   The first cut of the moved filter pulled vpf to VDD with a small PMOS
+   while en was low. At 85 C its off-state leakage of about 1.4 nA through
+   the 5 Mohm resistor held the replica gate 7 mV high and vbias 3.6% low
+   (the reviewer's deck, ff at 1.08 V). The pull-up is gone, and a NOR of
+   bypass and enb closes the filter switch while en is low instead.
+
+2.12 Release of the filter switch moved the replica gate
+   With a half-size dummy the release left vpf 1.7 to 2.0 mV low, and the
+   gain of about 4.5 from vpf to vbias put vbias 0.8 to 1.0% high for
+   microseconds at tt, ss_hot and ff_cold. Without a dummy it was 4 to 6 mV
+   high. A 1.5 um dummy leaves it within 0.3 mV.
 
 3. Buffer and divider
 =====================

@@ -18,8 +18,8 @@ xdrv_band3   b3      band_l3  vdd vss sg13g2_buf_2
 xdrv_div_out div_out div_clk  vdd vss sg13g2_buf_4
 
 * ---------------------------------------------------------------- references
-xref    vdd vss en bypass vbias_raw ibias_buf ibias_div1 ibias_div2 ibias_conv bias_ref
-xfilter vbias_raw vbias bypass en vss bias_filter
+xref    vdd vss en bypass vbias ibias_buf ibias_div1 ibias_div2 ibias_conv vp vpf bias_ref
+xfilter vp vpf bypass en vdd vss bias_filter
 xhold   vdd vss en hold vctrl vctrl_int vctrl_hold
 
 * ---------------------------------------------------------------- oscillator

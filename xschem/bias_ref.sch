@@ -94,7 +94,7 @@ N 520 -240 560 -240 {}
 N 560 -240 560 0 {}
 N 520 -210 520 -150 {}
 N 520 -90 520 0 {}
-N 520 -640 1760 -640 {}
+N 520 -640 1640 -640 {}
 
 N 800 -830 800 -880 {}
 N 800 -800 840 -800 {}
@@ -124,7 +124,7 @@ N 1520 -720 1560 -720 {}
 N 1800 -830 1800 -880 {}
 N 1800 -800 1840 -800 {}
 N 1840 -800 1840 -880 {}
-N 1760 -800 1760 -640 {}
+N 1760 -800 1760 -700 {}
 N 1800 -770 1800 -430 {}
 N 1760 -400 1740 -400 {}
 N 1740 -400 1740 -460 {}
@@ -142,25 +142,15 @@ N 2120 -120 2120 0 {}
 N 1800 -500 2920 -500 {}
 N 2920 -500 3120 -500 {}
 
-N 2600 -830 2600 -880 {}
-N 2600 -800 2640 -800 {}
-N 2640 -800 2640 -880 {}
-N 2600 -770 2600 -650 {}
-N 2240 -650 2240 -700 {}
-N 2240 -700 2600 -700 {}
-N 2600 -700 2840 -700 {}
-N 2840 -700 2840 -800 {}
-N 2840 -800 2880 -800 {}
-N 2240 -620 2300 -620 {}
-N 2600 -620 2660 -620 {}
-N 2240 -590 2240 -560 {}
-N 2600 -590 2600 -560 {}
-N 2180 -560 2600 -560 {}
-
 N 2920 -830 2920 -880 {}
 N 2920 -800 2960 -800 {}
 N 2960 -800 2960 -880 {}
-N 2920 -770 2920 -430 {}
+N 2920 -770 2920 -690 {}
+N 2920 -630 2920 -430 {}
+N 2920 -660 2960 -660 {}
+N 2960 -660 2960 -800 {}
+N 2240 -500 2240 -430 {}
+N 2240 -370 2240 0 {}
 N 2880 -400 2860 -400 {}
 N 2860 -400 2860 -460 {}
 N 2860 -460 2920 -460 {}
@@ -175,11 +165,13 @@ C {iopin.sym} -1640 -880 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1640 0 0 1 {name=p2 lab=vss}
 C {iopin.sym} -1640 -460 0 1 {name=p3 lab=en}
 C {iopin.sym} -1640 -300 0 1 {name=p4 lab=bypass}
-C {iopin.sym} 3120 -500 0 0 {name=p5 lab=vbias_raw}
+C {iopin.sym} 3120 -500 0 0 {name=p5 lab=vbias}
 C {iopin.sym} 840 -720 0 0 {name=p6 lab=ibias_buf}
 C {iopin.sym} 1080 -720 0 0 {name=p7 lab=ibias_div1}
 C {iopin.sym} 1320 -720 0 0 {name=p8 lab=ibias_div2}
 C {iopin.sym} 1560 -720 0 0 {name=p9 lab=ibias_conv}
+C {iopin.sym} 1640 -640 0 0 {name=p10 lab=vp}
+C {iopin.sym} 1760 -700 0 0 {name=p11 lab=vpf}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 -800 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos
@@ -212,8 +204,8 @@ off while disabled and
 leaves the en edge
 to CS1} -510 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 -120 0 0 {name=l6 sig_type=std_logic lab=enb}
-C {sg13g2_pr/cap_cmim.sym} -420 -400 0 0 {name=CS1 model=cap_cmim spiceprefix=X w=4u l=4u m=1}
-T {25 fF, lifts the kick
+C {sg13g2_pr/cap_cmim.sym} -420 -400 0 0 {name=CS1 model=cap_cmim spiceprefix=X w=6u l=6u m=1}
+T {55 fF, lifts the kick
 on the en edge} -350 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} -420 -460 1 0 {name=l7 sig_type=std_logic lab=en}
 C {lab_wire.sym} -700 -240 0 0 {name=l8 sig_type=std_logic lab=kick}
@@ -230,39 +222,39 @@ T {core gates
 to vss} 70 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -120 0 0 {name=l11 sig_type=std_logic lab=enb}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -800 0 1 {name=MP1 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {unit mirror, 20 uA, wide
-for a low Vdsat so the
-replica feed keeps its
-headroom at 1.08 V} 280 -810 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=MP2 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {unit mirror diode} 570 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 1 {name=MN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {unit diode, long
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -800 0 1 {name=MP1 l=0.25u w=67.5u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three units, 70 uA, so vp
+settles within the bypass
+at ss_cold. Units are wide
+for a low Vdsat and short
+to keep vp light} 280 -810 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=MP2 l=0.25u w=67.5u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three-unit mirror diode} 570 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -120 0 1 {name=MN1 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three unit diodes, long
 enough to match} 280 -130 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MN2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four units,
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=MN2 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twelve units,
 gm set by R1} 570 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -120 0 0 {name=R1 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5.2 kohm, 20 uA
+C {sg13g2_pr/rppd.sym} 520 -120 0 0 {name=R1 w=3u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.7 kohm, 70 uA
 per branch at tt} 590 -130 0 0 0.2 0.2 {}
 C {lab_wire.sym} 340 -500 0 0 {name=l12 sig_type=std_logic lab=vn}
 C {lab_wire.sym} 520 -180 0 0 {name=l13 sig_type=std_logic lab=ns}
 C {lab_wire.sym} 640 -640 0 0 {name=l14 sig_type=std_logic lab=vp}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -800 0 0 {name=MO1 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit, 20 uA} 850 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -800 0 0 {name=MO2 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit, 20 uA} 1090 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -800 0 0 {name=MO3 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit, 20 uA} 1330 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MO4 l=0.4u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit, 20 uA} 1570 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -800 0 0 {name=MO1 l=0.25u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 23 uA} 850 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -800 0 0 {name=MO2 l=0.25u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 23 uA} 1090 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -800 0 0 {name=MO3 l=0.25u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 23 uA} 1330 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MO4 l=0.25u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 23 uA} 1570 -810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -800 0 0 {name=MR1 l=0.4u w=54u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.5 units, 30 uA, Vds
-95 mV above Vdsat
-at ss_hot} 1850 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -800 0 0 {name=MR1 l=0.25u w=33.75u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5 units, 35 uA, gate
+from the filter on vpf} 1850 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -400 0 0 {name=MR2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {core device
 over 50} 1850 -410 0 0 0.2 0.2 {}
@@ -282,25 +274,21 @@ T {bias output
 to vss} 2130 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 -120 0 0 {name=l18 sig_type=std_logic lab=enb}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 -620 0 0 {name=MW1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate switch, wide because
-both halves are weak
-at mid-rail} 2340 -640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2200 -620 0 0 {name=l19 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 2300 -620 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -620 2 1 {name=MW5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate switch, no series
-drop in the feed} 2700 -640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2560 -620 0 0 {name=l21 sig_type=std_logic lab=bypassb}
-C {lab_pin.sym} 2660 -620 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 -560 0 0 {name=l23 sig_type=std_logic lab=vp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -800 0 0 {name=MW6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feed off outside
-the bypass} 2650 -810 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2560 -800 0 0 {name=l24 sig_type=std_logic lab=bypass}
-C {lab_wire.sym} 2740 -700 0 0 {name=l25 sig_type=std_logic lab=wg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MW2 l=0.4u w=162u ng=108 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4.5 units, 90 uA} 2970 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 -400 0 0 {name=CV model=cap_cmim spiceprefix=X w=12u l=12u m=1}
+T {0.2 pF, takes up the glitch
+of the wake leg's release and
+holds the gate tap at RF} 2310 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MW2 l=0.25u w=101.25u ng=66 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.5 units, 90 uA, gate on vp
+at all times, so turning the
+leg on takes no charge from vp} 2970 -820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 -800 0 0 {name=l19 sig_type=std_logic lab=vp}
+C {lab_wire.sym} 2920 -710 0 0 {name=l20 sig_type=std_logic lab=wd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -660 0 0 {name=MWS l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drain switch, wide so its
+drop stays off the leg's Vds
+at ss_cold} 2990 -680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 -660 0 0 {name=l21 sig_type=std_logic lab=bypassb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MW3 l=0.13u w=2.4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {three replicas
 in parallel} 2970 -410 0 0 0.2 0.2 {}

@@ -11,10 +11,12 @@ drain swing to the gate of the same side, and carries the gate bias on its
 centre tap. Transformer T2 carries the sources to a small degeneration resistor
 and hands the source swing to the buffer. The MOS varactors sit at the sources
 and a 4-bit cap_cmim bank at the drains. The wake comes from the bias path: a
-self-biased beta-multiplier reference drives the gate bias through a 2.2 Mohm,
-0.45 pF noise filter whose resistor is shorted during the first reference
-cycle, while a wake leg at the replica's current density charges the gate node
-to its final value. A CML buffer drives the mixer and a divide-by-32 chain (two
+self-biased beta-multiplier reference drives the gate bias from a replica of
+the core device. A 4.6 Mohm, 0.2 pF noise filter sits on the gate of the
+replica's feed, so the core's gate current meets the low resistance of the
+replica diode and not the filter. The filter resistor is shorted during the
+first reference cycle, while a wake leg at the replica's current density
+charges the gate node to its final value. A CML buffer drives the mixer and a divide-by-32 chain (two
 CML divide-by-two stages and three TSPC stages) that hands about 312 MHz to the
 calibration logic.
 
@@ -24,24 +26,24 @@ The diagram shows the signal path. The logic `lo_cal` is SystemVerilog; every
 other block is transistors.
 
 ```
- en ──┬───────────────────────────────────────────────────────┐
-      v                                                       v
- ┌──────────┐ vbias_raw ┌─────────────┐ vbias ┌────────────────────────────┐
- │ bias_ref │──────────>│ bias_filter │──────>│ T1 gate CT    T1 drain CT  │<── vdd_vco
- │ β-mult.  │── ibias ─┐│ 2.2 MΩ, byp │       │ vco_core: M1/M2, C1, C2,   │<── vctrl_int <─ vctrl_hold
- └──────────┘          │└──────▲──────┘       │ varactors, 4-bit bank      │<── band[3:0]
-                       │       │ bypass       │ T2 source CT, rdeg to vss  │
-                       │       │              └─────────────┬──────────────┘
-                       │ ┌─────┴─────┐                      │ T2 secondary
-                       │ │ lo_cal    │<── ref_clk           v
-                       │ │ (SV)      │<──────────┐   ┌────────────┐ lo_p/lo_n
-                       │ └───────────┘  div_clk  │   │ cml_buffer │─────────>
-                       │                         │   └─────┬──────┘
-                       └──────────────────────┐  │         v
-                                      ┌───────┴──┴─────────────────────────────┐
-                                      │ div32: cml_div2, cml_div2_half,        │
-                                      │ cml_to_cmos, tspc_div2 x3 (f / 32)     │
-                                      └────────────────────────────────────────┘
+ en ──┬──────────────────────────────────────────────────┐
+      v                                                  v
+ ┌─────────────┐  vp   ┌──────────┐  vbias  ┌────────────────────────────┐
+ │ bias_filter │<──────│ bias_ref │────────>│ T1 gate CT    T1 drain CT  │<── vdd_vco
+ │ 4.6 MΩ, byp │──────>│ β-mult., │         │ vco_core: M1/M2, C1, C2,   │<── vctrl_int <─ vctrl_hold
+ └──────▲──────┘  vpf  │ replica  │         │ varactors, 4-bit bank      │<── band[3:0]
+        │ bypass       └────┬─────┘         │ T2 source CT, rdeg to vss  │
+        │                   │ ibias         └─────────────┬──────────────┘
+  ┌─────┴─────┐             │                             │ T2 secondary
+  │ lo_cal    │<── ref_clk  │                             v
+  │ (SV)      │<──────────┐ │                      ┌────────────┐ lo_p/lo_n
+  └───────────┘  div_clk  │ │                      │ cml_buffer │─────────>
+                          │ │                      └─────┬──────┘
+                          │ └──────────────────┐         v
+                          │    ┌───────────────┴─────────┴─────────────────┐
+                          └────┤ div32: cml_div2, cml_div2_half,           │
+                               │ cml_to_cmos, tspc_div2 x3 (f / 32)        │
+                               └───────────────────────────────────────────┘
 ```
 
 ## 2. Results
