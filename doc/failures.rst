@@ -252,7 +252,30 @@ and view that showed them.
    12 um clock switches and a 9 um tracking pair bring tt to 18.6 mV and
    divide at 12.33 GHz, but ss_cold and ss_hot still do not divide, because
    the reference gives the latches a third less current there (divider bench,
-   CI). This is still open.
+   CI). The printed worst case sat in the 5 GHz latch, whose clock switches
+   had the least room. The 10 GHz latch itself kept 43.6, 14.6 and -70.8 mV
+   at tt, ss_cold and ss_hot, limited by its narrower hold pair.
+
+3.7 Latch headroom regained, lock range lost
+   Two more sizings of both latches were run on the divider bench (schematic
+   blocks, extracted core), on the reference of the previous commit:
+
+   * A 0.8 um bias diode, 24 and 18 um clock switches and an 8 um hold pair in
+     the 10 GHz latch, and 1 kohm loads with 8 um pairs in the 5 GHz latch,
+     gave latch headroom of 190.2 mV (tt) and 62.5 mV (ss_hot), but no
+     division at 12.33 GHz at tt or at 11.97 GHz at ss_hot.
+   * The same with a third more current in the 10 GHz latch (32 and 24 um
+     switches, 520 ohm loads, 110 fF coupling) kept 179.1, 133.0, 62.5 and
+     291.5 mV at tt, ss_cold, ss_hot and ff_cold and divided at ff_cold
+     (31.9997 at 13.4 GHz), but not at tt, ss_cold or ss_hot, and it would
+     add about 0.45 mW at tt.
+
+   Neither was taken, because both lose the division at tt's margin
+   frequency that the present latch has. The buffer hands only 0.12 to
+   0.17 Vpp per side to the clock gates, so the tail-less latch locks weakly
+   and over a narrow range that moves with corner. A larger clock swing from
+   cml_buffer, or another latch topology, is the next step. This is still
+   open.
 
 4. Whole circuit
 ================
