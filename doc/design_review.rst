@@ -327,14 +327,14 @@ of CI.
        (section 3). The reference itself still falls at slow and cold.
      - swing prints the core current per case, tuning prints the replica's
        Vds margin
-     - CI, swing: core current at code 0 and Vctrl 0.3 V is 4.34 mA (tt), 1.54 mA (ss_cold) and 5.12 mA (ff_cold), so the spread is still about 3.3 times. Band 15 does not start at ss_cold. Open, pending.
+     - CI, swing (commit 87ff32b): the frozen wake error, not the reference, was most of the slow corners' loss (section 5). Band 0 at ss_cold now runs at 3.38 mA and 932 mVpp (1.54 mA and 355 mVpp before), but band 15 still does not start there (1.88 mA). Open, pending.
    * - F3
      - Wake was judged at band 8 alone.
      - serious
      - The swing bench wakes codes 0 and 15 at both Vctrl ends from en and
        the seeded noise, with no kick. Row wake_all_codes.
      - swing
-     - CI, swing: band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
+     - CI, swing and chain (commit 87ff32b): band 8 wakes in 12.1 ns (tt), 24.6 ns (ss_cold), 23.6 ns (ss_hot) and 7.4 ns (ff_cold), so the wake row is met. Band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
    * - F4
      - Leaf schematics were typed out from SPICE device lists.
      - serious
@@ -351,7 +351,7 @@ of CI.
        100 mVpp and falls by at most 2%. A dead point fails the coverage
        figure.
      - tuning (dead_points)
-     - CI, tuning: 5 dead points at ss_cold and 7 at ss_hot (codes 13 to 15 below 100 mVpp), which refuse the coverage figure. 0 at tt and ff_cold.
+     - CI, tuning (commit 87ff32b): 9 dead points at ss_cold and 8 at ss_hot (codes 11 to 15 towards Vctrl 0.9 V below 100 mVpp), which refuse the coverage figure. 0 at tt and ff_cold.
    * - F6
      - The stand-in moved the tuning room and hid a 1.44% band step.
      - moderate
@@ -367,7 +367,7 @@ of CI.
        30 tank periods, and the row judges that current times the filter
        resistor.
      - swing (vbias_settled_offset_pct)
-     - CI, swing: the gates draw 29 nA (ss_cold) to 188 nA (ff_cold), which settles vbias 12 to 49% low through 2.4 Mohm. Open, pending.
+     - The filter moved to the replica feed's gate (section 5), and the row now judges the gate current times the output resistance of the gate bias, which the swing bench finds from two operating points. CI, swing (commit 87ff32b): 9.4 kohm and +0.09% at ss_cold; the other corners are in the README's table. Closed where met.
    * - F8
      - Figures did not say which bias fed the bench.
      - minor
@@ -387,7 +387,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - The CI run took about 105 minutes on 8 cores and ended in SIGNOFF FAIL, because the swing run at ss_cold timed out. Open; the README names the benches that dominate.
+     - The CI run of commit 87ff32b took about 115 minutes on 8 cores. The chain bench alone takes 48 to 53 CPU-minutes a corner, and its time-out is now 120 minutes, because an earlier run under extra load timed out at 60. Open; the README names the benches that dominate.
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.
@@ -395,7 +395,7 @@ of CI.
      - Row divider_margin at 1.15 times the corner's own highest tank
        frequency, found in the same bench. divider_speed stays.
      - divider
-     - CI, divider: margin row met at tt (31.9983 at 12.33 GHz) and ff_cold (31.9989 at 12.71 GHz), no division at ss_cold and ss_hot (11.99 and 11.97 GHz). Open, pending.
+     - Two more latch sizings met the headroom row but lost the division at tt's margin frequency and were not taken (lo10g design failures, 3.7). CI, chain (commit 87ff32b): no division at band 8 at ss_cold (318 mVpp) and ss_hot (ratio 431.7). Open, pending.
 
 5. Plan change: filter on the replica mirror gate
 =================================================
@@ -540,7 +540,80 @@ voltage (hold_voltage_mismatch, 10 samples) and the divider at its margin
 frequency (divider_margin_mismatch, 5 samples, with no latch tip). The results
 are in the README's table.
 
-The crossings that the specification's ranges allow (ss with bcs passives, ff
-with wcs passives, and ff at 1.08 V and 85 C) have not been run yet, so no
-crossing table stands here. They need each block's shortest bench once per
-crossing, about 40 core-minutes, which did not fit beside the CI run.
+The crossings that the specification's ranges allow were run once outside
+CI, at commit d994828, with each block's shortest bench: ss with bcs passives
+at 1.08 V and -20 C (ss_bcs), ff with wcs passives at 1.32 V and -20 C
+(ff_wcs), and ff with bcs passives at 1.08 V and 85 C (ff_hot_lowv). Each run
+was ``signoff sim CONFIG BENCH --corner NAME --samples 0 -j 1``, where CONFIG
+is a throw-away file outside the repository that includes
+``signoff/lo10g.toml`` or ``signoff/vco_core.toml`` and adds the three
+corners. The table below gives the figures, with the blocks on the schematic
+and the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 15 15
+
+   * - Bench, figure
+     - Limit
+     - ss_bcs
+     - ff_wcs
+     - ff_hot_lowv
+   * - core_band, code 0 and code 15, core off (GHz)
+     -
+     - 10.684, 9.615
+     - 10.110, 8.953
+     - 10.665, 9.597
+   * - core_band, band_span (%)
+     - >= 8.33
+     - 11.12
+     - 12.92
+     - 11.13
+   * - ref_start, reference_startup ramp ratio
+     - 0.95 to 1.05
+     - 1.0001
+     - 1.0001
+     - 1.0001
+   * - ref_start, hold_voltage (V)
+     - 0.58 to 0.62
+     - 0.6020
+     - 0.6069
+     - 0.6173
+   * - ref_start, vbias_wake_settling (%)
+     - -0.5 to 0.5
+     - -0.76 (missed)
+     - +0.24
+     - +0.50
+   * - hold, hold_isolation at 0.3 and 0.9 V (V)
+     - 0.58 to 0.62
+     - 0.6020
+     - 0.6069
+     - 0.6173
+   * - divider, ratio at 13.4 GHz
+     - 31.84 to 32.16
+     - no division
+     - 36.20 (missed)
+     - 30.82 (missed)
+   * - divider, ratio at 1.15 f_max (GHz)
+     - 31.84 to 32.16
+     - no division at 12.67
+     - 31.995 at 12.07
+     - 29.09 at 12.61 (missed)
+   * - divider, headroom buffer / latch / ref (mV)
+     - >= 50
+     - 546.7 / -25.1 / 153.3
+     - 425.3 / 158.1 / 256.5
+     - 381.9 / -82.5 / 152.1
+   * - divider, standby_current (uA)
+     - <= 10
+     - 0.004
+     - 0.253
+     - 10.84 (missed)
+
+The crossings add two findings to the pending rows of the locked corners.
+At ff_hot_lowv the divider's standby current is 10.84 uA against 10 uA, the
+leakage of the buffer and divider at 85 C, and the divider loses its lock at
+its margin frequency, as the latch headroom predicts. At ff_wcs the core-off
+band sits at 8.95 to 10.11 GHz, so the top of the 9.6 to 10.4 GHz range is at
+risk there; the tuning bench was not run at the crossings. Neither has a row
+of its own yet, and both are listed here.

@@ -330,3 +330,19 @@ and view that showed them.
    with an error instead of a result, so the wake row was an error rather than
    a miss. A dead tank now leaves the wake and ratio figures out and the run's
    other figures stand. A missing en edge is still an error.
+
+4.10 Chain runs timed out under extra load
+   A CI run started while two helper benches and the crossing runs shared the
+   8 cores, and the four chain runs passed their 60-minute time-out. The
+   chain bench takes 48 to 53 CPU-minutes a corner on its own, so its
+   time-out is now 120 minutes and the divider's 90.
+
+4.11 Divider bench lost its operating point at ff_cold
+   In the CI run of commit 87ff32b the divider bench at ff_cold divided at
+   13.4 GHz (31.9987), but the margin and standby transients that follow in
+   the same session failed their operating point (timestep too small at the
+   pnp of the idle hold reference), so neither figure was printed. The margin
+   run of mismatch sample 4 at tt failed the same way. The same bench
+   converged at ff_cold before the bias change and at the crossings. This is
+   still open.
+

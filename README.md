@@ -58,71 +58,77 @@ blocks run on their schematics with the kit's devices. The specification's
 limits are in `signoff/lo10g.limits.toml`, and rows not yet met stand in
 `signoff/pending` with their reasons and best figures.
 
-The table lists every row with the figure that the CI run printed at each
-corner. The bench column names the run, and the view is the extracted core with
-schematic blocks around it unless noted.
+The table lists every row with the figure that the CI run of commit 87ff32b
+printed at each corner, on a clean clone. The bench column names the run, and
+the view is the extracted core with schematic blocks around it unless noted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|---|
-| frequency, coverage margin (MHz) | >= 0 | 289.2 | refused, 5 dead points | refused, 7 dead points | 27.0 | tuning | missed at ss_cold and ss_hot |
-| frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 286.0 to 290.3 | | | | tuning | met |
-| wake, band 8 (ns) | <= 150 | 17.1 | no oscillation | 51.1 | 10.6 | chain | missed at ss_cold |
-| swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 513.5 | 355 at code 0, band 15 dead, run timed out | band 15 dead | 779.1 | swing | missed |
-| wake_all_codes (ns) | <= 150 | 16.3 | band 15 dead | band 15 dead | 7.7 | swing | missed at ss_cold and ss_hot |
-| power (mW) | < 15 at tt | 13.75 | 5.86 | 8.82 | 19.02 | chain | met |
+| frequency, coverage margin (MHz) | >= 0 | 289.5 | refused, 9 dead points | refused, 8 dead points | 24.1 | tuning | missed at ss_cold and ss_hot |
+| frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 288.6 to 290.2 | | | | tuning | met |
+| wake, band 8 (ns) | <= 150 | 12.1 | 24.6 | 23.6 | 7.4 | chain | met |
+| swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 529.1 | band 15 dead (code 0: 930 and 655) | band 15 at 0.9 V dead (77 mVpp at 0.3 V) | 779.0 | swing | missed |
+| wake_all_codes (ns) | <= 150 | 10.1 | band 15 dead | band 15 dead at 0.9 V | 4.5 | swing | missed at ss_cold and ss_hot |
+| power (mW) | < 15 at tt | 14.07 | 7.00 | 9.39 | 19.59 | chain | met |
 | chain_typical, divide ratio | 31.84 to 32.16 at tt | 32.0000 | | | | chain | met |
-| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no oscillation | no division | 32.0000 | chain | missed at ss_cold and ss_hot |
+| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no division | 431.7 | 32.0000 | chain | missed at ss_cold and ss_hot |
 | reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | reference_startup_mismatch, 10 samples | 0.95 to 1.05 | 1.000 in all | | | | ref_start | met |
 | hold_reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | hold_voltage (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5921 | 0.6091 | ref_start | met |
-| hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6094 | | | | ref_start | met |
+| hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6064 | | | | ref_start | met |
 | hold_isolation, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
-| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 34.14 | no division | no division | 31.9987 | divider | missed at tt, ss_cold, ss_hot |
-| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9983 at 12.33 GHz | no division at 11.99 GHz | no division at 11.97 GHz | 31.9989 at 12.71 GHz | divider | missed at ss_cold and ss_hot |
-| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9956 to 31.9999 | | | | divider | met |
-| standby_current (uA) | <= 10 | 0.264 | 0.006 | 1.088 | 0.262 | divider | met |
-| headroom_buffer (mV) | >= 50 | 465.5 | 536.8 | 483.0 | 434.8 | divider | met |
-| headroom_latch (mV) | >= 50 | 18.6 | 0.2 | -82.3 | 135.3 | divider | missed at tt, ss_cold, ss_hot |
-| headroom_ref (mV) | >= 50 | 260.6 | 160.3 | 93.3 | 263.1 | divider | met |
-| replica_headroom (mV) | >= 50 | 260.6 | 160.3 | 93.3 | 426.3 | tuning | met |
-| band_step (%) | <= 1.2 | 0.928 | refused | refused | 0.858 | tuning | refused at ss_cold and ss_hot |
-| room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.51 | tuning | refused at ss_cold and ss_hot |
-| room_below_hold (%) | >= 2 | 0.97 | refused | refused | 1.13 | tuning | missed |
-| core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.12 | run timed out | 1.08 / 1.08 / 0.94 | 1.35 / 1.35 / 1.33 | swing | met where measured; ss_cold timed out |
-| vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.03 | -8.10 | -3.82 | +1.13 | ref_start | missed at ss_cold, ss_hot, ff_cold |
-| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -46.7 | run timed out | -38.5 | -48.6 | swing | missed |
+| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.91 | no division | no division | 31.9987 | divider | missed at tt, ss_cold, ss_hot |
+| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9986 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | no ratio at 12.71 GHz | divider | missed at ss_cold, ss_hot, ff_cold |
+| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9901 to 31.9991 in 4 samples, sample 4 not measured | | | | divider | not measured in sample 4 |
+| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | not measured | divider | not measured at ff_cold |
+| headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4, run failed later | divider | not taken at ff_cold |
+| headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider | missed at tt, ss_cold, ss_hot |
+| headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1, run failed later | divider | not taken at ff_cold |
+| replica_headroom (mV) | >= 50 | 254.2 | 165.3 | 97.6 | 409.5 | tuning | met |
+| band_step (%) | <= 1.2 | 0.926 | refused | refused | 0.856 | tuning | refused at ss_cold and ss_hot |
+| room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.48 | tuning | refused at ss_cold and ss_hot |
+| room_below_hold (%) | >= 2 | 0.98 | refused | refused | 1.19 | tuning | missed |
+| core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.11 | 1.08 / 1.08 / 0.97 | 1.08 / 1.08 / 0.92 | 1.35 / 1.35 / 1.33 | swing | met |
+| vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.02 | -0.74 | +0.10 | +0.31 | ref_start (schematic) | missed at ss_cold |
+| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -0.07 | +0.09 | +0.08 | -0.08 | swing | met |
 | calibration_time, calibration_band, agreement | | | | | | | open (model, search and benches) |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | open (cocotb bench, reset test, flow) |
 | phase_noise (stretch) | <= -105 dBc/Hz | | | | | | open |
 | band_span, core off (%) | >= 8.33 | 12.04 | 12.76 | 12.69 | 11.27 | core_band (vco_core.toml) | met |
 
-The CI run that made this table ended in `SIGNOFF FAIL`, not `SIGNOFF OPEN`.
-Two causes are outside the pending list. The swing bench at ss_cold timed out
-after 60 minutes, so the stress rows got no figure there. The whole-circuit
-measurement also stopped with an error on the dead tank at ss_cold. Since
-that run, the swing time-out is 120 minutes, and the measurement leaves a dead
-tank's figures out so that the rows concerned fail. Neither change has been
-through CI yet.
+With mismatch the reference's 20 ns figure spreads from -0.84 to +2.87% over
+the ten samples at tt, because the filtered gate reaches vbias with a gain of
+about 4.5. Only the corner runs are judged by that row.
+
+The CI run of commit 87ff32b ended in `SIGNOFF FAIL`. Four rows outside the
+pending list had no figure. At ff_cold, and in mismatch sample 4 at tt, the
+divider bench's transients after its 13.4 GHz run failed their operating
+point, so signoff took no figure for standby_current, headroom_buffer,
+headroom_ref and divider_margin_mismatch from those runs. These rows now stand
+in `signoff/pending` with that reason. The tree that carries this table has
+not been through CI since.
 
 The CPU time of each bench, one ngspice thread, as printed by the bench itself
-in the CI run, is listed below with the budget that CI plans for it.
+in the CI run of commit 87ff32b, is listed below with the budget that CI plans
+for it.
 
 | Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes |
 |---|---|---|---|---|
 | tuning | whole analog path at rest, 48 kicked points | 21 to 24 | 4 corners and 5 samples | 210 |
-| divider | VCO for f_max, then buffer and divide-by-32 | 19 to 20 | 4 corners and 5 samples | 180 |
-| chain | whole macro with lo_cal co-simulated, 300 ns | 39 to 56, read off the process table (the bench printed no CPU time in that run) | 4 corners | 200 |
-| swing | whole analog path woken from en, 4 cases | 29 to 30, ss_cold over 60 | 4 corners | 180 |
+| divider | VCO for f_max, then buffer and divide-by-32 | 17 to 18 | 4 corners and 5 samples | 160 |
+| chain | whole macro with lo_cal co-simulated, 300 ns | 48 to 53 | 4 corners | 210 |
+| swing | whole analog path woken from en, 4 cases | 27 to 40 | 4 corners | 160 |
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
 | core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
 
-The whole CI run took about 105 minutes on 8 cores against the 30 minutes
-aimed at. The tuning and divider benches dominate, each carrying five
-mismatch samples, and the extracted core (226 devices, every varactor and
-switch finger apart) roughly doubled every bench that holds it. Shorter tuning
-windows and a divider bench that reuses one oscillator run for its margin
-frequency would cut most of it.
+The whole CI run took about 115 minutes on 8 cores against the 30 minutes
+aimed at. The chain bench is the longest single run, and tuning and divider
+carry five mismatch samples each. The extracted core (226 devices, every
+varactor and switch finger apart) roughly doubled every bench that holds it.
+Shorter tuning windows, a divider bench that reuses one oscillator run for
+its margin frequency, and a chain run that ends once the divided clock is
+read would cut most of it.
 
 ## 3. Building and testing
 
