@@ -184,6 +184,9 @@ and view that showed them.
 
    * Mirror units of 22.5 um by 0.25 um and a 0.2 pF kick capacitor: -1.9% at
      ss_cold.
+   * A source switch in the wake leg, tried on the way, degenerated its PMOS:
+     a drop of about 15 mV at an overdrive near 50 mV cut the leg's current,
+     and vbias sat 2% low during the bypass. The switch went to the drain.
    * The wake leg's gate switch moved 0.5 pF of gate charge from VDD onto vp
      at the start of the bypass, and the reference current dipped to 80%. Its
      gate now stays on vp and a PMOS switch in its drain turns it on, with the

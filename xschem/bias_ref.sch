@@ -194,8 +194,8 @@ T {weak pull-up,
 well under 1 uA} -790 -810 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -800 0 0 {name=l4 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 -120 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sense, a copy of MN1,
-sinks the branch
+T {sense, a copy of one
+MN1 unit, sinks the branch
 current once vn rises} -790 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -120 0 0 {name=l5 sig_type=std_logic lab=vn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 -120 0 0 {name=MS3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
