@@ -1,4 +1,4 @@
-lo10g divider: bias_ref, bias_filter, vctrl_hold, vco, cml_buffer and cml_div2 at band 0 for the highest tank frequency; bias_ref, bias_filter, cml_buffer and div32 from a 100 ohm source at 13.4 GHz and at 1.15 times that frequency
+lo10g divider: bias_ref, bias_filter, vctrl_hold, vco, cml_buffer and div32 at band 0 for the highest tank frequency; bias_ref, bias_filter, cml_buffer and div32 from a 100 ohm source at 13.4 GHz and at 1.15 times that frequency
 * ------------------------------------------------------------------------------
 * divider.sp  Buffer and divide-by-32 speed, margin and headroom testbench
 * ------------------------------------------------------------------------------
@@ -15,8 +15,9 @@ Vdivider vdd      vdd_divider 0
 
 * ================================================================ oscillator at band 0
 * The VCO on its own bias path, woken from en at band 0 and Vctrl 0.3 V, gives
-* the corner's highest tank frequency. Its buffer and first divider load the
-* tank as in the macro. It stays off while the chain below is measured.
+* the corner's highest tank frequency. Its buffer and divide-by-32 load the
+* tank and the reference outputs as in the macro. It stays off while the chain
+* below is measured.
 
 * ---------------------------------------------------------------- oscillator logic inputs
 * en rises at 5 ns and bypass and hold follow it for 20 ns, as lo_cal does in
@@ -45,10 +46,6 @@ Vctrl_src vctrl_src 0 0.3
 Rctrl     vctrl_src vctrl 10k
 Cctrl     vctrl     0     20p
 
-* unused reference outputs
-Xvload2   vib_div2 vib_div2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xvload3   vib_conv vib_conv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
-
 * ---------------------------------------------------------------- oscillator
 Vvco      vdd      vdd_vco 0
 Xvco      vdd_vco 0 vbias_vco vctrl_int b0 b1 b2 b3 buf_p buf_n vco
@@ -66,7 +63,8 @@ Bnoise    xvco.d_p xvco.d_n i = 1e-6*v(noise_rc)*(time > 6n ? 1 : 0)
 Xvbuf     buf_p buf_n vout_p vout_n vlo_p vlo_n vib_buf vdd 0 cml_buffer
 Cvlo_p    vlo_p    0 30f
 Cvlo_n    vlo_n    0 30f
-Xvdiv     vout_p vout_n vhalf_p vhalf_n vib_div1 vdd 0 cml_div2
+Xvdiv     vout_p vout_n vdiv_clk vib_div1 vib_div2 vib_conv ven vdd 0 div32
+Cvdiv_clk vdiv_clk 0 10f
 
 * ================================================================ buffer and divide-by-32
 * ---------------------------------------------------------------- chain logic inputs
@@ -96,12 +94,18 @@ Clo_p    lo_p     0     30f
 Clo_n    lo_n     0     30f
 Xdiv     out_p out_n div_clk ibias_div1 ibias_div2 ibias_conv en vdd_divider 0 div32
 
-* ---------------------------------------------------------------- start tip
-* Without mismatch both latches of a stage start exactly balanced and stay so.
-* A 1.6 fC kick on each master's output starts them. The control block takes
-* it out of every mismatch sample, where the mismatch alone must start them.
-Itip1    xdiv.xdiv1.m_p xdiv.xdiv1.m_n dc 0 pulse(0 20u 1.005n 20p 20p 60p 1)
-Itip2    xdiv.xdiv2.m_p xdiv.xdiv2.m_n dc 0 pulse(0 20u 1.005n 20p 20p 60p 1)
+* ---------------------------------------------------------------- latch noise
+* Seeded white current across each CML stage's master outputs in place of
+* device noise, which is silent in transient. Without it both latches of a
+* stage start exactly balanced and stay so in a run without mismatch. Its
+* density is an estimate of the stage's own noise: the two 680 ohm loads give
+* 3.5 pA/rtHz across the pair and the data pair's channel noise about 9 pA/rtHz
+* (gm near 5 mS), so 10 pA/rtHz, or 2.24 uA rms in 10 ps steps over 50 GHz.
+* It runs in every run, with mismatch or without.
+Vlat1     lat1     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
+Vlat2     lat2     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
+Blat1     xdiv.xdiv1.m_p xdiv.xdiv1.m_n i = 1e-6*v(lat1)
+Blat2     xdiv.xdiv2.m_p xdiv.xdiv2.m_n i = 1e-6*v(lat2)
 
 * ---------------------------------------------------------------- logic loads
 Xlogic   logic_clk div_clk vdd 0 sg13g2_buf_1
@@ -175,15 +179,6 @@ if running > 1u
   echo "headroom_ref_mv = $&headroom_ref_mv"
 end
 
-* A mismatch sample draws a threshold offset on every device; a nominal run has none.
-let offset = abs(@n.xdiv.xdiv1.xmaster.xmd1.nsg13_lv_nmos[delvto]) + abs(@n.xdiv.xdiv1.xmaster.xmd2.nsg13_lv_nmos[delvto])
-if offset > 0
-  set mismatch = 1
-else
-  set mismatch = 0
-end
-echo "mismatch sample: $mismatch"
-
 * ---------------------------------------------------------------- highest tank frequency
 * The chain is off, which more than halves the CPU time of this run. Each 10 ns
 * step from 40 ns ends the run once the swing of the last 5 ns is within 1% of
@@ -195,6 +190,8 @@ alter Ven_src pwl = [ 0 0 1 0 ]
 alter Vbyp_src pwl = [ 0 0 1 0 ]
 alter Vin_p sin = [ 0 0 13.4g ]
 alter Vin_n sin = [ 0 0 13.4g ]
+alter Vlat1 trrandom = [ 2 10p 1 2.24 0 ]
+alter Vlat2 trrandom = [ 2 10p 1 2.24 0 ]
 stop when time > 40.005n
 tran 2p 200n 0 2p
 let flat = 0
@@ -254,10 +251,6 @@ alter Vvbyp_src pwl = [ 0 0 1 0 ]
 alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
 alter Vin_p sin = [ 0 0.1 13.4g ]
 alter Vin_n sin = [ 0 -0.1 13.4g ]
-if $mismatch = 1
-  alter Itip1 pulse = [ 0 0 1.005n 20p 20p 60p 1 ]
-  alter Itip2 pulse = [ 0 0 1.005n 20p 20p 60p 1 ]
-end
 tran 2p 18n 0 2p
 let t_first = -1
 let t_last = -1
@@ -292,9 +285,19 @@ end
 destroy all
 
 * ---------------------------------------------------------------- chain, 1.15 times the highest tank frequency
+* Each chain run starts from the circuit read afresh: run straight after the
+* 13.4 GHz run, the next transient failed its first time point at the idle hold
+* reference's pnp at ff_cold and in one mismatch sample.
 if $f_max > 0
   let margin = 1.15*$f_max
   set margin_hz = "$&margin"
+  reset
+  option rshunt=1e12
+  alter Ven_src pwl = [ 0 $supply 1 $supply ]
+  alter Vbyp_src pwl = [ 0 0 1 0 ]
+  alter Vven_src pwl = [ 0 0 1 0 ]
+  alter Vvbyp_src pwl = [ 0 0 1 0 ]
+  alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
   alter Vin_p sin = [ 0 0.1 $margin_hz ]
   alter Vin_n sin = [ 0 -0.1 $margin_hz ]
   tran 2p 18n 0 2p
@@ -318,6 +321,13 @@ if $f_max > 0
 end
 
 * ---------------------------------------------------------------- standby
+reset
+option rshunt=1e12
+alter Vven_src pwl = [ 0 0 1 0 ]
+alter Vvbyp_src pwl = [ 0 0 1 0 ]
+alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
+alter Vlat1 trrandom = [ 2 10p 1 2.24 0 ]
+alter Vlat2 trrandom = [ 2 10p 1 2.24 0 ]
 alter Ven_src pwl = [ 0 0 1 0 ]
 alter Vbyp_src pwl = [ 0 0 1 0 ]
 alter Vin_p sin = [ 0 0 13.4g ]

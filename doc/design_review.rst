@@ -537,7 +537,8 @@ below. The ref_start figures of the fixes come from the schematic.
 Fixed-seed mismatch runs at tt in CI cover the coverage of the band
 (frequency_mismatch, 5 samples), the reference start-up (10 samples), the hold
 voltage (hold_voltage_mismatch, 10 samples) and the divider at its margin
-frequency (divider_margin_mismatch, 5 samples, with no latch tip). The results
+frequency (divider_margin_mismatch, 5 samples, started by seeded latch noise
+and no tip). The results
 are in the README's table.
 
 The crossings that the specification's ranges allow were run once outside
@@ -616,4 +617,5 @@ leakage of the buffer and divider at 85 C, and the divider loses its lock at
 its margin frequency, as the latch headroom predicts. At ff_wcs the core-off
 band sits at 8.95 to 10.11 GHz, so the top of the 9.6 to 10.4 GHz range is at
 risk there; the tuning bench was not run at the crossings. Neither has a row
-of its own yet, and both are listed here.
+of its own yet. Both, and the lost margin division at ff_hot_lowv, stand in
+``signoff/pending`` under keys of the project's own.

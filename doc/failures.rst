@@ -320,7 +320,8 @@ and view that showed them.
 4.7 Divider latches held balanced without a tip
    The latch .ic of the divider bench would also act in mismatch runs. It was
    replaced by a small current kick on each master latch, which the bench
-   zeroes when the kit's mismatch section gives the devices an offset.
+   zeroed when the kit's mismatch section gave the devices an offset. Seeded
+   latch noise later replaced the kick (4.12).
 
 4.8 Swing run timed out at ss_cold
    In the CI run the swing bench at ss_cold passed its 60-minute limit,
@@ -346,6 +347,21 @@ and view that showed them.
    the same session failed their operating point (timestep too small at the
    pnp of the idle hold reference), so neither figure was printed. The margin
    run of mismatch sample 4 at tt failed the same way. The same bench
-   converged at ff_cold before the bias change and at the crossings. This is
-   still open.
+   converged at ff_cold before the bias change and at the crossings. Each
+   chain run after the 13.4 GHz run now starts from the circuit read afresh
+   (ngspice's reset, then that run's settings again). In the divider run of
+   the commit that made this change, on the working tree, ff_cold printed
+   32.0014 at 12.71 GHz and 0.253 uA of standby, and sample 4 printed 31.988.
+
+4.12 Ideal start pulses and stand-in loads in the divider bench
+   The divider bench started the balanced latches of its runs without
+   mismatch with an ideal 20 uA, 60 ps current pulse on each master (4.7),
+   and its oscillator part loaded two reference outputs with diodes in place
+   of the divider stages. Neither is a block of the macro. Each master now
+   gets a seeded white noise current of 10 pA/rtHz, an estimate of the
+   stage's load and pair noise, in every run, and the oscillator part holds
+   the whole div32. The latch noise moved the figures little: 33.92 at
+   13.4 GHz and 32.0000 at the margin at tt, against 33.91 and 31.9986 with
+   the pulse. The div32 in the oscillator part raised the bench's CPU time
+   from about 17 to 21 to 24 minutes a run.
 

@@ -52,7 +52,12 @@ Every bench that judges a row takes its bias from `bias_ref` and `bias_filter`
 as the macro does, with the filter bypass released or driven as `lo_cal`
 drives it. Ideal sources stand only at the macro's pins: supplies, `en`, the
 band bits and clocks through sg13g2 buffers, `vctrl` through 10 kohm and 20 pF,
-and the divider bench's tank signal through its 100 ohm source. `vco_core` is
+and the divider bench's tank signal through its 100 ohm source. Device noise,
+silent in a transient, is a seeded white current: across the tank in the
+swing, chain and divider benches, and across the master latch of each CML
+stage in the divider bench, which would otherwise start exactly balanced
+without mismatch. The divider bench's oscillator part carries the whole
+divide-by-32, so the reference outputs see the macro's loads. `vco_core` is
 drawn, so every bench that holds it runs on its extracted netlist; the other
 blocks run on their schematics with the kit's devices. The specification's
 limits are in `signoff/lo10g.limits.toml`, and rows not yet met stand in
@@ -78,13 +83,13 @@ the view is the extracted core with schematic blocks around it unless noted.
 | hold_voltage (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5921 | 0.6091 | ref_start | met |
 | hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6064 | | | | ref_start | met |
 | hold_isolation, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
-| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.91 | no division | no division | 31.9987 | divider | missed at tt, ss_cold, ss_hot |
-| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9986 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | no ratio at 12.71 GHz | divider | missed at ss_cold, ss_hot, ff_cold |
-| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9901 to 31.9991 in 4 samples, sample 4 not measured | | | | divider | not measured in sample 4 |
-| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | not measured | divider | not measured at ff_cold |
-| headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4, run failed later | divider | not taken at ff_cold |
-| headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider | missed at tt, ss_cold, ss_hot |
-| headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1, run failed later | divider | not taken at ff_cold |
+| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider (D) | missed at tt, ss_cold, ss_hot |
+| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 32.0000 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | 32.0014 at 12.71 GHz | divider (D) | missed at ss_cold, ss_hot |
+| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9877 to 32.0021 | | | | divider (D) | met |
+| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider (D) | met |
+| headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4 | divider (D) | met |
+| headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider (D) | missed at tt, ss_cold, ss_hot |
+| headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1 | divider (D) | met |
 | replica_headroom (mV) | >= 50 | 254.2 | 165.3 | 97.6 | 409.5 | tuning | met |
 | band_step (%) | <= 1.2 | 0.926 | refused | refused | 0.856 | tuning | refused at ss_cold and ss_hot |
 | room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.48 | tuning | refused at ss_cold and ss_hot |
@@ -102,12 +107,16 @@ the ten samples at tt, because the filtered gate reaches vbias with a gain of
 about 4.5. Only the corner runs are judged by that row.
 
 The CI run of commit 87ff32b ended in `SIGNOFF FAIL`. Four rows outside the
-pending list had no figure. At ff_cold, and in mismatch sample 4 at tt, the
+pending list had no figure: at ff_cold, and in mismatch sample 4 at tt, the
 divider bench's transients after its 13.4 GHz run failed their operating
-point, so signoff took no figure for standby_current, headroom_buffer,
-headroom_ref and divider_margin_mismatch from those runs. These rows now stand
-in `signoff/pending` with that reason. The tree that carries this table has
-not been through CI since.
+point. The divider bench now reads the circuit afresh before each chain run,
+starts its latches from seeded noise, and carries the whole div32 in its
+oscillator part. The rows marked (D) come from its run on that tree,
+`signoff sim signoff/lo10g.toml divider --corner tt,ss_cold,ss_hot,ff_cold
+--samples 5 -j 8`, outside CI. That command also drew samples at the other
+corners, so it was stopped once the corners and four tt samples had ended,
+and tt sample 5 was finished by running its deck from the same run folder
+with ngspice.
 
 The CPU time of each bench, one ngspice thread, as printed by the bench itself
 in the CI run of commit 87ff32b, is listed below with the budget that CI plans
@@ -116,7 +125,7 @@ for it.
 | Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes |
 |---|---|---|---|---|
 | tuning | whole analog path at rest, 48 kicked points | 21 to 24 | 4 corners and 5 samples | 210 |
-| divider | VCO for f_max, then buffer and divide-by-32 | 17 to 18 | 4 corners and 5 samples | 160 |
+| divider | VCO with div32 for f_max, then buffer and divide-by-32 | 21 to 24 (D) | 4 corners and 5 samples | 210 |
 | chain | whole macro with lo_cal co-simulated, 300 ns | 48 to 53 | 4 corners | 210 |
 | swing | whole analog path woken from en, 4 cases | 27 to 40 | 4 corners | 160 |
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
