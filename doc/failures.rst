@@ -365,3 +365,10 @@ and view that showed them.
    the pulse. The div32 in the oscillator part raised the bench's CPU time
    from about 17 to 21 to 24 minutes a run.
 
+4.13 Pending key ran into its reason
+   The CI run of commit 9a38398 ended in SIGNOFF FAIL although every failed
+   row was meant to be pending. The key lo10g:spec:divider_margin_mismatch is
+   one character longer than the list's key column, so no space separated it
+   from its reason and the row was read under another key. The row now has
+   its space, and the CI run of commit 3c59919 ended in SIGNOFF OPEN.
+

@@ -116,7 +116,8 @@ oscillator part. The rows marked (D) come from its run on that tree,
 --samples 5 -j 8`, outside CI. That command also drew samples at the other
 corners, so it was stopped once the corners and four tt samples had ended,
 and tt sample 5 was finished by running its deck from the same run folder
-with ngspice.
+with ngspice. The CI run of commit 3c59919 printed the same (D) figures and
+ended in `SIGNOFF OPEN`; its other figures equal those of 87ff32b.
 
 The CPU time of each bench, one ngspice thread, as printed by the bench itself
 in the CI run of commit 87ff32b, is listed below with the budget that CI plans
