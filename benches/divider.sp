@@ -101,8 +101,8 @@ Xdiv     out_p out_n div_clk ibias_div1 ibias_div2 ibias_conv en vdd_divider 0 d
 * density is an estimate of the stage's own noise: the two 680 ohm loads give
 * 3.5 pA/rtHz across the pair and the data pair's channel noise about 9 pA/rtHz
 * (gm near 5 mS), so 10 pA/rtHz, or 2.24 uA rms in 10 ps steps over 50 GHz.
-* It runs in every chain run, with mismatch or without; the oscillator and
-* standby runs hold it back, as they hold the tank noise.
+* It runs in every chain run, with mismatch or without. The oscillator run,
+* where the chain is off, and the standby run hold it back.
 Vlat1     lat1     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
 Vlat2     lat2     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
 Blat1     xdiv.xdiv1.m_p xdiv.xdiv1.m_n i = 1e-6*v(lat1)
