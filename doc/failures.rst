@@ -359,10 +359,10 @@ and view that showed them.
    and its oscillator part loaded two reference outputs with diodes in place
    of the divider stages. Neither is a block of the macro. Each master now
    gets a seeded white noise current of 10 pA/rtHz, an estimate of the
-   stage's load and pair noise, in every run, and the oscillator part holds
-   the whole div32. The latch noise moved the figures little: 33.92 at
-   13.4 GHz and 32.0000 at the margin at tt, against 33.91 and 31.9986 with
-   the pulse. The div32 in the oscillator part raised the bench's CPU time
+   stage's load and pair noise, in every chain run (the oscillator and
+   standby runs hold it back), and the oscillator part holds the whole div32.
+   With both changes together the figures moved little: 33.92 at 13.4 GHz
+   and 32.0000 at the margin at tt, against 33.91 and 31.9986 before. The div32 in the oscillator part raised the bench's CPU time
    from about 17 to 21 to 24 minutes a run.
 
 4.13 Pending key ran into its reason
