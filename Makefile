@@ -5,7 +5,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot
+.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot logic-bench logic-reset
 .SECONDARY:
 
 all: chain
@@ -31,6 +31,12 @@ build/rtl/lo_cal: rtl/lo_cal.sv | check-env
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/lo_cal
+
+logic-bench: rtl
+	$(PYTHON) -m lo10g.logic_bench build/logic_bench
+
+logic-reset: rtl
+	$(PYTHON) -m lo10g.logic_reset build/logic_reset
 
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
