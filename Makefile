@@ -5,7 +5,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot logic-bench logic-reset
+.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot plots logic-bench logic-reset flow
 .SECONDARY:
 
 all: chain
@@ -38,6 +38,9 @@ logic-bench: rtl
 logic-reset: rtl
 	$(PYTHON) -m lo10g.logic_reset build/logic_reset
 
+flow:
+	bash benches/logic_flow.sh build/flow
+
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -57,6 +60,14 @@ doc/plots/vco_core_layout.png: build/layout/vco_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
 
 layout-plot: doc/plots/vco_core_layout.png
+
+# Datasheet plots from the spec folder of a signoff run (matplotlib needed)
+RUN ?= build/signoff/lo10g/spec
+
+plots: layout-plot
+	$(PYTHON) tools/plot_tuning.py $(RUN) doc/plots/tuning.png doc/plots/swing_codes.png
+	$(PYTHON) tools/plot_chain.py $(RUN)/chain/tt doc/plots/wake_tt.png
+	$(PYTHON) tools/plot_calibration.py $(RUN) doc/plots/calibration.png
 
 # ---------------------------------------------------------------- whole-circuit run and CI test
 chain: netlists rtl

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_tuning.py  Band and Vctrl tuning plot of a tuning run
+# plot_tuning.py  Tuning and swing plots of the tuning runs
 # ------------------------------------------------------------------------------
-"""Usage: plot_tuning.py RUN_FOLDER OUT.png
+"""Usage: plot_tuning.py SPEC_FOLDER TUNING.png SWING.png
 
-Reads tuning.txt of a tuning run (code, vctrl, frequency) and draws each band's
-frequency at the Vctrl ends and at the hold voltage."""
+Reads tuning/CORNER/tuning.txt of a signoff run (code, vctrl, frequency, swing
+at the start and end of the read window) at each locked corner, and draws each
+band's frequency and swing at the Vctrl ends and at the hold voltage. Points
+that do not sustain their swing are drawn hollow."""
 import sys
 from pathlib import Path
 
@@ -17,25 +19,47 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lo10g import measure
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LEVELS  = ((measure.VCTRL_LOW, "^", "Vctrl 0.3 V"), (measure.VCTRL_HOLD, "o", "hold"),
+           (measure.VCTRL_HIGH, "v", "Vctrl 0.9 V"))
+
+
+def sustained(start, end):
+    return end >= measure.SUSTAINED_VPP and end >= (1 - measure.SUSTAINED_FALL) * start
+
+
+def draw(folder, out, column, ylabel, limits):
+    figure, axes = plt.subplots(2, 2, figsize=(7.2, 5.0), dpi=100, sharex=True, sharey=True)
+    for corner, axis in zip(CORNERS, axes.flat):
+        rows = measure.read_columns(Path(folder) / "tuning" / corner / "tuning.txt", 5)
+        for level, marker, label in LEVELS:
+            points = sorted(row for row in rows if abs(row[1] - level) < 1e-3)
+            codes = [row[0] for row in points]
+            values = [column(row) for row in points]
+            line, = axis.plot(codes, values, "-", lw=0.8, label=label)
+            for row, value in zip(points, values):
+                filled = sustained(row[3], row[4])
+                axis.plot(row[0], value, marker, ms=3.5, color=line.get_color(),
+                          mfc=line.get_color() if filled else "none")
+        for limit in limits:
+            axis.axhline(limit, color="grey", lw=0.8, ls="--")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("band code")
+    for axis in axes[:, 0]:
+        axis.set_ylabel(ylabel)
+    axes[0, 0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         sys.exit(__doc__)
-    rows = measure.read_columns(Path(argv[1]) / "tuning.txt", 3)
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for vctrl, style in ((measure.VCTRL_LOW, "^-"), (measure.VCTRL_HOLD, "o-"), (measure.VCTRL_HIGH, "v-")):
-        points = sorted((code, hertz) for code, level, hertz in rows if abs(level - vctrl) < 1e-3)
-        axes.plot([code for code, _ in points], [hertz / 1e9 for _, hertz in points], style, ms=3, lw=1,
-                  label=f"Vctrl {vctrl:.1f} V")
-    for edge in (measure.BAND_LOW_HZ, measure.BAND_HIGH_HZ):
-        axes.axhline(edge / 1e9, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("band code")
-    axes.set_ylabel("frequency, GHz")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(argv[2])
+    draw(argv[1], argv[2], lambda row: row[2] / 1e9, "frequency, GHz",
+         (measure.BAND_LOW_HZ / 1e9, measure.BAND_HIGH_HZ / 1e9))
+    draw(argv[1], argv[3], lambda row: row[4], "buffer input swing, Vpp", (0.4,))
 
 
 if __name__ == "__main__":
