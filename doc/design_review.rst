@@ -42,14 +42,14 @@ and the result so far. Results come from the schematic view at the corner named.
      - Count c and c+1 (c alone at 15), keep the count nearer 250, set
        cal_error for a kept count of 0 or more than a step plus two counts away.
      - cocotb directed cases
-     - Not run: the search and its cocotb bench are not built yet.
+     - logic_bench (signoff sim, tree of commit f0ec240): 53 cases, 0 failures, with 10 GHz at 10%, 50%, 70% and 90% of a 1.2% step, above f(0) and below f(15), a stuck count, and the model at each corner. The planted c-1 comparison fails the 70% case. Fixed.
    * - R3
      - The first window counts while vctrl_int moves and before div_clk starts.
      - serious
      - hold asserted on entry to WAKE, first window 10 reference cycles after
        the synchronised en.
      - cocotb with gated div_clk; chain prints the first divided edge
-     - Bypass and hold timing of lo_cal run in chain; first steady divided edge 23.0 ns after en at tt. The count window and its cocotb cases are not built yet.
+     - Bypass and hold timing of lo_cal run in chain; first steady divided edge 23.0 ns after en at tt. logic_bench: div_clk gated until 150 ns after en gives the expected band; the first window opens 220 to 240 ns after en. Fixed.
    * - R4
      - A VDD/2 hold gives 0.54 V at 1.08 V and fights the loop filter.
      - serious
@@ -72,7 +72,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - 1/w^2 = L_eff (C_d + code C_u + C1 C_s / (C1 + C_s)), fitted at codes 2,
        5, 11 and 13.
      - model unit test and agreement bench
-     - Not run: the model is not built yet.
+     - Unit test recovers a synthetic network within 0.2% at every code. agreement (signoff sim, extracted core): 0.42% at tt and 0.33% at ff_cold at codes 0, 8 and 15; refused at ss_cold and ss_hot, where code 15 is dead (0.84% and 0.63% over the points that sustain).
    * - R7
      - With T2's centre tap at VSS nothing sets the core current.
      - serious
@@ -157,7 +157,7 @@ of the project's own configuration.
      - A topology that fits 1.08 V at -20 C, with the hold voltage itself held
        to 0.6 V +- 20 mV at every corner.
      - rows hold_voltage, hold_isolation, hold_isolation_high
-     - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. Passing the measured hold voltage to the model waits for the model.
+     - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. The model benches measure vctrl_int at their hold points (0.599 to 0.643 V with the core oscillating) and fit the model there.
 
 3. Plan change: core bias, varactor and band unit
 =================================================
@@ -377,9 +377,9 @@ of CI.
    * - F9
      - The model is never fitted or checked at the hold voltage.
      - serious
-     - Waits for the model.
+     - Fit at 0.3 V, the measured hold voltage and 0.9 V; agreement checks all three at codes 0, 8 and 15; the unit test checks the hold point.
      - agreement
-     - Not built.
+     - Error at the hold voltage 0.42% (code 0) at tt, 0.33% at ff_cold, 0.84% and 0.63% at ss_cold and ss_hot over the points that sustain. Fixed where the row is measured.
    * - F10
      - CI time grows past 30 minutes with the real-path benches.
      - serious

@@ -97,10 +97,21 @@ the view is the extracted core with schematic blocks around it unless noted.
 | core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.11 | 1.08 / 1.08 / 0.97 | 1.08 / 1.08 / 0.92 | 1.35 / 1.35 / 1.33 | swing | met |
 | vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.02 | -0.74 | +0.10 | +0.31 | ref_start (schematic) | missed at ss_cold |
 | vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -0.07 | +0.09 | +0.08 | -0.08 | swing | met |
-| calibration_time, calibration_band, agreement | | | | | | | open (model, search and benches) |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | open (cocotb bench, reset test, flow) |
-| phase_noise (stretch) | <= -105 dBc/Hz | | | | | | open |
+| calibration_time (us) | <= 10 | 5.707 | 5.707 | 5.707 | 5.707 | calibration (M) | met |
+| calibration_band, contain margin (MHz) | >= 0 | 135.8 (band 5) | 124.4 (band 1) | 128.9 (band 1) | 133.6 (band 10) | calibration (M) | met |
+| agreement, worst of codes 0, 8, 15 (%) | <= 1.5 | 0.42 | refused, code 15 dead (0.84 over the rest) | refused, code 15 dead (0.63 over the rest) | 0.33 | agreement (M) | refused at ss_cold and ss_hot |
+| logic_bench, failures of 53 cases | 0 | 0 | | | | logic_bench (M) | met |
+| logic_reset, unknown outputs | 0 | 0 | | | | logic_reset (M) | met |
+| logic_setup / logic_hold, slow and fast, 5% derate (ns) | >= 0 | +0.507 / +0.122 | | | | logic_flow (M) | met |
+| logic_route, violations | 0 | 0 | | | | logic_flow (M) | met |
+| phase_noise (stretch), Leeson estimate at 1 MHz (dBc/Hz) | <= -105 | -98.3 | -92.7 | -91.4 | -100.5 | phase_noise (M) | missed, gates nothing |
 | band_span, core off (%) | >= 8.33 | 12.04 | 12.76 | 12.69 | 11.27 | core_band (vco_core.toml) | met |
+
+Rows marked (M) come from `signoff sim` runs of their command benches on the
+tree of commit f0ec240, outside CI: calibration, agreement and phase_noise at
+the four corners, the logic benches once. The model rows are the model
+fitted to the extracted core's transients at that corner; agreement compares
+it with the extracted core at codes it was not fitted to.
 
 With mismatch the reference's 20 ns figure spreads from -0.84 to +2.87% over
 the ten samples at tt, because the filtered gate reaches vbias with a gain of
@@ -131,6 +142,12 @@ for it.
 | swing | whole analog path woken from en, 4 cases | 27 to 40 | 4 corners | 160 |
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
 | core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
+| agreement | whole analog path at rest, 21 kicked points | 6.3 to 7.3 (M) | 4 corners | 28 |
+| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | about 6 (M) | 4 corners | 24 |
+| phase_noise | band 8 kicked, drain impedance, `.noise` | 0.4 to 0.5 (M) | 4 corners | 2 |
+| logic_bench, logic_reset | lo_cal in cocotb and Icarus | 0.6 (M) | once | 1 |
+| logic_flow | stock OpenROAD flow, 2 cores | 3.2 (M) | once | 4 |
+| planted faults | agreement at 4 corners, logic_bench, ref_start | | 9 runs | 30 |
 
 The whole CI run took about 115 minutes on 8 cores against the 30 minutes
 aimed at. The chain bench is the longest single run, and tuning and divider
@@ -143,8 +160,10 @@ read would cut most of it.
 ## 3. Building and testing
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice with
-XSPICE and d_cosim, Icarus Verilog, Magic, and the project's sign-off command
-`signoff`, which judges every row of the specification over the locked corners.
+XSPICE and d_cosim, Icarus Verilog, Magic, Yosys, OpenROAD-flow-scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`), the Python packages of
+`requirements.txt` (NumPy, SciPy, cocotb, KLayout, pytest), and the project's
+sign-off command `signoff`, which judges every row of the specification over the locked corners.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
 OPEN` means every failure is on the pending list and the design is not yet
 signed off.
@@ -154,6 +173,9 @@ signed off.
 | `make` | netlists every leaf schematic with xschem, compiles `lo_cal`, and runs the whole-circuit bench at tt, printing its figures |
 | `make layout` | draws `vco_core` with `layout/vco_core.tcl` in Magic into `build/layout/vco_core.gds` |
 | `make layout-rules` | checks LU.b and the wide-metal spacing rules on that GDS with `lo10g/layout_rules.py` |
+| `make logic-bench`, `make logic-reset` | the cocotb bench of `lo_cal` around the model, and its reset test in Icarus |
+| `make flow` | `lo_cal` through the kit's stock OpenROAD flow, printing routed slack and violations |
+| `make plots RUN=...` | the datasheet plots from the spec folder of a `signoff run` (needs matplotlib) |
 | `make test` | the CI test: unit tests, the layout rules, the pending list, then `signoff run` of `signoff/vco_core.toml` and of `signoff/lo10g.toml` |
 | `bash .ci/run` | CI entry: installs the system and Python packages into `.venv`, then `make test` |
 
@@ -168,8 +190,13 @@ levels above the leaves are hand-written SPICE in `spice/` (`cml_div2`,
 drawn by `layout/vco_core.tcl`, and `signoff/vco_core.toml` signs its DRC, LVS
 and one row on the core alone. Benches are plain ngspice decks in `benches/`.
 `lo10g/measure.py` takes the figures of the tuning, swing and whole-circuit
-benches from their output files and is tested in `tests/`, together with the
-layout rule script. Planted faults are patches in `tests/faults/`. The
+benches from their output files. The behavioural model is `lo10g/model.py`;
+the command benches `agreement`, `calibration` and `phase_noise` write their
+decks on `benches/core_tank.cir`, the circuit of the tuning bench, and fit the
+model for themselves. The logic is `rtl/lo_cal.sv`, with its cocotb bench
+(`lo10g/logic_bench.py`), reset test (`benches/lo_cal_reset_tb.sv`) and flow
+script (`benches/logic_flow.sh` with `flow/lo_cal/`). The Python parts are
+tested in `tests/`, together with the layout rule script. Planted faults are patches in `tests/faults/`. The
 datasheet is `doc/datasheet.rst`, the design review is in
 `doc/design_review.rst` and the design failures met so far in
 `doc/failures.rst`.
