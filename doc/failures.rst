@@ -376,21 +376,14 @@ and view that showed them.
 5. Model and logic
 ==================
 
-5.1 Wake run with en never rising
-   The first wake run of the calibration bench set the en source's PWL points
-   from an ngspice string variable inside the alter vector. ngspice dropped
-   the alter without a message, en stayed high from the start, and vbias sat
-   at its rest value, so no settling time was read. The deck now writes the
-   supply value into the vector itself.
-
-5.2 Wake run with the bypass released
+5.1 Wake run with the bypass released
    With en stepped but the filter bypass left released, vbias was still at
    -3 mV 39 ns after en, because the 4.6 Mohm filter alone charges the replica
    feed in about a microsecond. The wake run now drives a 20 ns bypass, the
    shortest that lo_cal gives, and vbias reaches 1% of its rest value 2.5 ns
    after en at tt.
 
-5.3 Halved bit 3 hidden by the refit
+5.2 Halved bit 3 hidden by the refit
    A bank slip that halves bit 3 was the first choice of planted model fault.
    Refitting a synthetic network with weights 1, 2, 4 and 4 at codes 2, 5, 11
    and 13 left 1.47% at the held-out codes, under the 1.5% of the agreement
@@ -398,12 +391,12 @@ and view that showed them.
    labels of bits 2 and 3 (3.0% on the synthetic network, 2.92% at tt on the
    extracted core).
 
-5.4 Synchroniser with two asynchronous clears
+5.3 Synchroniser with two asynchronous clears
    The en synchroniser was cleared by rst_n and by en on separate edges of one
    always_ff. Icarus took it, but Yosys and read_slang stopped the flow at
    synthesis. The two clears are now one signal, rst_n and en.
 
-5.5 Phase-noise estimate above the stretch row
+5.4 Phase-noise estimate above the stretch row
    The Leeson estimate at 1 MHz is -98.3 dBc/Hz at tt against -105. The loaded
    tank Q is only 8.4, set by the windings' Q of 10, and the flicker term with
    the core pair's own 1/f corner of 25 MHz costs about 14 dB. The row is a
