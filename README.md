@@ -82,7 +82,7 @@ the view is the extracted core with schematic blocks around it unless noted.
 | hold_reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | hold_voltage (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5921 | 0.6091 | ref_start | met |
 | hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6064 | | | | ref_start | met |
-| hold_isolation, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
+| hold_isolation and hold_isolation_high, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
 | divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider (D) | missed at tt, ss_cold, ss_hot |
 | divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 32.0000 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | 32.0014 at 12.71 GHz | divider (D) | missed at ss_cold, ss_hot |
 | divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9877 to 32.0021 | | | | divider (D) | met |
@@ -94,7 +94,7 @@ the view is the extracted core with schematic blocks around it unless noted.
 | band_step (%) | <= 1.2 | 0.926 | refused | refused | 0.856 | tuning | refused at ss_cold and ss_hot |
 | room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.48 | tuning | refused at ss_cold and ss_hot |
 | room_below_hold (%) | >= 2 | 0.98 | refused | refused | 1.19 | tuning | missed |
-| core_stress_vgs / vgd / vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.11 | 1.08 / 1.08 / 0.97 | 1.08 / 1.08 / 0.92 | 1.35 / 1.35 / 1.33 | swing | met |
+| core_stress_vgs / core_stress_vgd / core_stress_vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.11 | 1.08 / 1.08 / 0.97 | 1.08 / 1.08 / 0.92 | 1.35 / 1.35 / 1.33 | swing | met |
 | vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.02 | -0.74 | +0.10 | +0.31 | ref_start (schematic) | missed at ss_cold |
 | vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -0.07 | +0.09 | +0.08 | -0.08 | swing | met |
 | calibration_time (us) | <= 10 | 5.707 | 5.707 | 5.707 | 5.707 | calibration (M) | met |
