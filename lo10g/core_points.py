@@ -8,6 +8,7 @@ import os
 import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -208,3 +209,14 @@ def growth_rate(folder, code):
     capacitance = slope / 2
     conductance_at = conductance[index] + share * (conductance[index + 1] - conductance[index])
     return -conductance_at / (2 * capacitance), omega / (2 * math.pi)
+
+
+# ---------------------------------------------------------------- entry
+def run_bench(main):
+    """Exit code of a model bench: a failed simulation or fit is an error."""
+    from lo10g.model import ModelError
+    try:
+        return main()
+    except (SimulationError, ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

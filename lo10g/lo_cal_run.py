@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import dataclasses
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -89,3 +90,13 @@ if __name__ == "__main__":
         sys.exit("usage: python3 -m lo10g.lo_cal_run PARAMS.json WORK_DIR")
     params = model.load(sys.argv[1])
     print(json.dumps(run_calibration(params, params.v_hold, 1, sys.argv[2])))
+
+
+def work_folder(argv):
+    """The folder given on the command line, else $SIGNOFF_DIR, else None."""
+    if len(argv) > 1:
+        return Path(argv[1])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    print("error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
+    return None

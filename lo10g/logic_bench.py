@@ -8,10 +8,9 @@ import math
 import os
 import random
 import sys
-from pathlib import Path
 
 from lo10g import model
-from lo10g.lo_cal_run import RunError, make_case, run_cases
+from lo10g.lo_cal_run import RunError, make_case, run_cases, work_folder
 
 TARGET_HZ      = 10.0e9
 TARGET_COUNT   = 250
@@ -218,12 +217,8 @@ def describe(outcomes):
 
 
 def main(argv):
-    if len(argv) > 1:
-        folder = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = work_folder(argv)
+    if folder is None:
         return 2
     try:
         cases = build_cases()

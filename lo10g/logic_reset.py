@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 """Run as `python3 -m lo10g.logic_reset [FOLDER]` (default $SIGNOFF_DIR); prints
 `unknown_outputs = N` and exits non-zero when Icarus fails."""
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from lo10g.lo_cal_run import work_folder
 
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCES   = [ROOT / "benches" / "lo_cal_reset_tb.sv", ROOT / "rtl" / "lo_cal.sv"]
@@ -41,12 +42,8 @@ def run(folder):
 
 
 def main(argv):
-    if len(argv) > 1:
-        folder = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = work_folder(argv)
+    if folder is None:
         return 2
     try:
         unknown, checks = run(folder.resolve())

@@ -153,30 +153,6 @@ def fit_error(params, points):
 
 
 # ---------------------------------------------------------------- files
-def read_points(path):
-    """Rows of code, vctrl, frequency, swing; anything else is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 4:
-            raise ModelError(f"{path}:{number}: {len(words)} columns, expected 4")
-        try:
-            point = tuple(float(word) for word in words)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in point):
-            raise ModelError(f"{path}:{number}: not finite: {line.strip()}")
-        points.append(point)
-    if not points:
-        raise ModelError(f"{path}: no points")
-    return points
-
-
 def save(params, path):
     Path(path).write_text(json.dumps(dataclasses.asdict(params), indent=2) + "\n")
 
