@@ -143,7 +143,7 @@ for it.
 | ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
 | core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
 | agreement | whole analog path at rest, 21 kicked points | 6.3 to 7.3 (M) | 4 corners | 28 |
-| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | about 6 (M) | 4 corners | 24 |
+| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 3.5 at tt (M) | 4 corners | 16 |
 | phase_noise | band 8 kicked, drain impedance, `.noise` | 0.4 to 0.5 (M) | 4 corners | 2 |
 | logic_bench, logic_reset | lo_cal in cocotb and Icarus | 0.6 (M) | once | 1 |
 | logic_flow | stock OpenROAD flow, 2 cores | 3.2 (M) | once | 4 |
