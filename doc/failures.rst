@@ -401,3 +401,12 @@ and view that showed them.
    tank Q is only 8.4, set by the windings' Q of 10, and the flicker term with
    the core pair's own 1/f corner of 25 MHz costs about 14 dB. The row is a
    stretch row and gates nothing. It is listed, not mended.
+
+5.5 Model fault aimed at a row that already fails
+   The CI run of commit bf96ee0 ended in SIGNOFF FAIL on one fault item. The
+   swapped-bits fault of vco_core was aimed at the agreement row, which is
+   refused at ss_cold and ss_hot because held-out code 15 is dead there, so
+   the fault could change nothing. A project row, agreement_sustained, holds
+   the same figure to the same 1.5% at tt and ff_cold, where codes 0, 8 and
+   15 all sustain, and the fault is now judged on it. The agreement row is
+   unchanged and stays pending at the slow corners.

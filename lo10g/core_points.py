@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from lo10g.measure import SUSTAINED_FALL, SUSTAINED_VPP
+from lo10g.model import ModelError
 
 ROOT  = Path(__file__).resolve().parent.parent
 MODES = {"low": 0.3, "hold": None, "high": 0.9}
@@ -214,7 +215,6 @@ def growth_rate(folder, code):
 # ---------------------------------------------------------------- entry
 def run_bench(main):
     """Exit code of a model bench: a failed simulation or fit is an error."""
-    from lo10g.model import ModelError
     try:
         return main()
     except (SimulationError, ModelError) as error:

@@ -83,15 +83,6 @@ def run_calibration(params, v_hold, seed, work_dir):
     return {key: result[key] for key in ("band", "cal_done_us", "cal_error", "counts")}
 
 
-if __name__ == "__main__":
-    from lo10g import model
-
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m lo10g.lo_cal_run PARAMS.json WORK_DIR")
-    params = model.load(sys.argv[1])
-    print(json.dumps(run_calibration(params, params.v_hold, 1, sys.argv[2])))
-
-
 def work_folder(argv):
     """The folder given on the command line, else $SIGNOFF_DIR, else None."""
     if len(argv) > 1:
@@ -100,3 +91,13 @@ def work_folder(argv):
         return Path(os.environ["SIGNOFF_DIR"])
     print("error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
     return None
+
+
+if __name__ == "__main__":
+    from lo10g import model
+
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m lo10g.lo_cal_run PARAMS.json WORK_DIR")
+    params = model.load(sys.argv[1])
+    print(json.dumps(run_calibration(params, params.v_hold, 1, sys.argv[2])))
+

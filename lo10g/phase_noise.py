@@ -430,7 +430,7 @@ def simulate():
     if not defines(header_text + netlist_text, "sg13g2_buf_1"):
         stdcell = kit_file(STDCELL_SPICE)
 
-    # signoff supplies the kit's init itself; a hand run needs the copy.
+    # A command bench's folder holds no .spiceinit, and the kit's loads the OSDI models.
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ".spiceinit").exists():
         shutil.copy(kit_file(SPICEINIT), folder / ".spiceinit")
