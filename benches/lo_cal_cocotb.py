@@ -80,7 +80,7 @@ async def run_case(dut, case):
     dut.rst_n.value = 1
     await Timer(100, "ns")
 
-    oscillator = ModelOscillator(dut, params, case["v_hold"], case["vctrl"], rng,
+    oscillator = ModelOscillator(dut, params, case["v_hold"], case["vctrl"], rng, case["threshold_vpp"],
                                  stuck=case.get("stuck", False),
                                  gate_ns=case.get("gate_ns", 0.0)).start()
     counts = []

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
-# agreement.py  Model frequency against core transients
+# agreement.py  Model frequency and swing against core transients
 # ------------------------------------------------------------------------------
 """Run as `python3 -m lo10g.agreement` (a signoff command bench). Fits the model
-at codes 2, 5, 11 and 13, then compares it with the transistors at codes 0, 8
-and 15, each at Vctrl 0.3 V, the hold voltage and 0.9 V."""
+at codes 2, 5, 11 and 13, then compares its frequency and swing with the
+transistors at codes 0, 8 and 15, each at Vctrl 0.3 V, the hold voltage and 0.9 V."""
 import os
 import sys
 from pathlib import Path
@@ -42,20 +42,28 @@ def main():
     print(f"hold_v = {hold_voltage(points):.4f}")
 
     # Held-out points: a dead one voids the figure, as in the tuning bench.
-    worst, dead = 0.0, 0
+    worst, worst_amp, dead = 0.0, 0.0, 0
     for point in points:
         if point["code"] not in model.HELD_OUT:
             continue
         if not point["sustained"]:
             dead += 1
-            print(f"# code {point['code']} {point['mode']}: not sustained ({point['swing']:.3f} Vpp), no figure")
+            model_vpp = float(model.amplitude(params, point["code"], point["vctrl"]))
+            print(f"# code {point['code']} {point['mode']}: not sustained ({point['swing']:.3f} Vpp), no figure;"
+                  f" the model gives {model_vpp:.3f} Vpp")
             continue
         error = (float(model.frequency(params, point["code"], point["vctrl"])) / point["freq"] - 1) * 100
         worst = max(worst, abs(error))
         print(f"error_code{point['code']}_{point['mode']}_pct = {error:.4f}")
+
+        # Swing at the buffer input, the same node as the model's amplitude plane
+        amp_error = (float(model.amplitude(params, point["code"], point["vctrl"])) / point["swing"] - 1) * 100
+        worst_amp = max(worst_amp, abs(amp_error))
+        print(f"amp_error_code{point['code']}_{point['mode']}_pct = {amp_error:.4f}")
     print(f"held_out_dead = {dead}")
     if dead == 0:
         print(f"error_pct = {worst:.4f}")
+        print(f"amp_error_pct = {worst_amp:.4f}")
     print(f"cpu_s = {core_points.child_cpu_seconds():.1f}")
     return 0
 

@@ -54,7 +54,7 @@ def main():
 
     # lo_cal around the model
     from lo10g.lo_cal_run import run_calibration
-    result = run_calibration(params, v_hold, SEED, folder / "cocotb")
+    result = run_calibration(params, v_hold, SEED, folder / "cocotb", model.DIVIDER_INPUT_VPP)
     for step, (code, count) in enumerate(result["counts"], 1):
         print(f"# step {step}: code {code}, {count} counts")
         print(f"count_step{step} = {count}")

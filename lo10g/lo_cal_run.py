@@ -27,10 +27,10 @@ def _tail(path, lines=30):
         return "(no log)"
 
 
-def make_case(name, params, v_hold, seed, vctrl=PIN_VCTRL, **options):
+def make_case(name, params, v_hold, seed, threshold_vpp, vctrl=PIN_VCTRL, **options):
     """One case for run_cases; options are cal_en, band_manual, stuck, gate_ns and disturb."""
     case = {"name": name, "params": dataclasses.asdict(params), "v_hold": float(v_hold),
-            "vctrl": float(vctrl), "seed": int(seed)}
+            "vctrl": float(vctrl), "seed": int(seed), "threshold_vpp": threshold_vpp}
     case.update(options)
     return case
 
@@ -77,9 +77,9 @@ def run_cases(cases, work_dir):
     return results
 
 
-def run_calibration(params, v_hold, seed, work_dir):
+def run_calibration(params, v_hold, seed, work_dir, threshold_vpp):
     """One calibration from en at the given hold voltage."""
-    result = run_cases([make_case("calibration", params, v_hold, seed)], work_dir)[0]
+    result = run_cases([make_case("calibration", params, v_hold, seed, threshold_vpp)], work_dir)[0]
     return {key: result[key] for key in ("band", "cal_done_us", "cal_error", "counts")}
 
 
@@ -99,5 +99,5 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m lo10g.lo_cal_run PARAMS.json WORK_DIR")
     params = model.load(sys.argv[1])
-    print(json.dumps(run_calibration(params, params.v_hold, 1, sys.argv[2])))
+    print(json.dumps(run_calibration(params, params.v_hold, 1, sys.argv[2], model.DIVIDER_INPUT_VPP)))
 

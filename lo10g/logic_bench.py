@@ -30,6 +30,7 @@ RANDOM_CASES   = 40
 RANDOM_SEED    = 20
 CAP_SPREAD     = 0.10
 HOLD_SPREAD_V  = 0.020
+DEAD_FROM      = 7.5
 ERROR          = "error"
 
 
@@ -52,26 +53,50 @@ def judge(count, code):
     return ERROR if count == 0 or distance > ERROR_COUNTS else code
 
 
-def expected_outcomes(params, v_hold):
+def code_counts(params, v_hold, threshold_vpp=model.DIVIDER_INPUT_VPP):
+    """Counts that each code can give in one window; a code that does not divide gives 0."""
+    return [tuple(possible_counts(exact_count(params, code, v_hold)))
+            if model.divides(params, code, v_hold, threshold_vpp) else (0,)
+            for code in model.CODES]
+
+
+def search_ends(counts):
+    """Codes at which the MSB-first search of lo_cal can end.
+
+    A trial bit is kept when its count reaches 250. A dead code reads 0 and so
+    clears its bit even where the codes below it are all above 10 GHz, which is
+    why the trial codes are walked rather than taking the largest c that reaches
+    250.
+    """
+    ends = set()
+
+    def walk(code, bit):
+        if bit == 0:
+            ends.add(code)
+            return
+        for reached in {count >= TARGET_COUNT for count in counts[code]}:
+            walk((code if reached else code & ~bit) | (bit >> 1), bit >> 1)
+
+    walk(8, 8)
+    return ends
+
+
+def expected_outcomes(params, v_hold, threshold_vpp=model.DIVIDER_INPUT_VPP):
     """Every band (or ERROR) that a correct lo_cal can give at this hold voltage.
 
-    The search ends at the largest code c whose count reaches 250, and the nearer
-    of c and c+1 is kept. A code whose exact count lies within one count of 250
-    can be measured on either side of it, so every outcome that such a count
-    allows is accepted, and likewise for the comparison of c with c+1.
+    The search ends at code c, which is then counted again, and the nearer of c
+    and c+1 is kept (c alone at 15). A code whose exact count lies within one
+    count of 250 can be measured on either side of it, so every outcome that
+    such a count allows is accepted, in the search and in the comparison alike.
     """
-    exact = [exact_count(params, code, v_hold) for code in model.CODES]
-    sure = [code for code in model.CODES if min(possible_counts(exact[code])) >= TARGET_COUNT]
-    maybe = [code for code in model.CODES if max(possible_counts(exact[code])) >= TARGET_COUNT]
-    lowest, highest = max(sure, default=0), max(maybe, default=0)
-
+    counts = code_counts(params, v_hold, threshold_vpp)
     outcomes = set()
-    for code in range(lowest, highest + 1):
-        for count in possible_counts(exact[code]):
+    for code in search_ends(counts):
+        for count in counts[code]:
             if code == 15:
                 outcomes.add(judge(count, code))
                 continue
-            for count_next in possible_counts(exact[code + 1]):
+            for count_next in counts[code + 1]:
                 if abs(count_next - TARGET_COUNT) < abs(count - TARGET_COUNT):
                     outcomes.add(judge(count_next, code + 1))
                 else:
@@ -79,16 +104,15 @@ def expected_outcomes(params, v_hold):
     return outcomes
 
 
-def nominal_outcome(params, v_hold):
-    """The outcome without quantisation: largest c with f >= 10 GHz, then the nearer of c and c+1."""
-    frequencies = [float(model.frequency(params, code, v_hold)) for code in model.CODES]
-    code = max((c for c in model.CODES if frequencies[c] >= TARGET_HZ), default=0)
-    exact = frequencies[code] / DIVIDE_RATIO * WINDOW_S
-    if code < 15:
-        exact_next = frequencies[code + 1] / DIVIDE_RATIO * WINDOW_S
-        if abs(exact_next - TARGET_COUNT) < abs(exact - TARGET_COUNT):
-            code, exact = code + 1, exact_next
-    return ERROR if round(exact) == 0 or abs(exact - TARGET_COUNT) > ERROR_COUNTS else code
+def nominal_outcome(params, v_hold, threshold_vpp=model.DIVIDER_INPUT_VPP):
+    """The outcome without quantisation: the search on exact counts, 0 where a
+    code does not divide, then the nearer of c and c+1."""
+    exact = [exact_count(params, code, v_hold) if model.divides(params, code, v_hold, threshold_vpp) else 0.0
+             for code in model.CODES]
+    (code,) = search_ends([(value,) for value in exact])
+    if code < 15 and abs(exact[code + 1] - TARGET_COUNT) < abs(exact[code] - TARGET_COUNT):
+        code += 1
+    return ERROR if round(exact[code]) == 0 or abs(exact[code] - TARGET_COUNT) > ERROR_COUNTS else code
 
 
 # ---------------------------------------------------------------- shifted models
@@ -151,21 +175,35 @@ def build_cases():
     def add(case, expected, kind="calibrate"):
         cases.append((case, expected, kind))
 
+    def new_case(name, params, hold, seed, **options):
+        return make_case(name, params, hold, seed, model.DIVIDER_INPUT_VPP, **options)
+
     def calibrate(name, params, hold, seed, **options):
-        add(make_case(name, params, hold, seed, **options), expected_outcomes(params, hold))
+        add(new_case(name, params, hold, seed, **options), expected_outcomes(params, hold, model.DIVIDER_INPUT_VPP))
 
     # directed
     for share in (0.1, 0.5, 0.7, 0.9):
         calibrate(f"step_{round(share * 100)}pct", step_case_params(typical, v_hold, share), v_hold, 1)
     calibrate("above_band_0", band_at(typical, v_hold, 0, TARGET_HZ * (1 - OUTSIDE_SHARE)), v_hold, 2)
     calibrate("below_band_15", band_at(typical, v_hold, 15, TARGET_HZ * (1 + OUTSIDE_SHARE)), v_hold, 3)
-    add(make_case("stuck_div_clk", typical, v_hold, 4, stuck=True), {ERROR})
+    add(new_case("stuck_div_clk", typical, v_hold, 4, stuck=True), {ERROR})
     calibrate("gated_150ns", typical, v_hold, 5, gate_ns=150.0)
     calibrate("en_drop", typical, v_hold, 6, disturb={"kind": "en_drop", "at_us": 2.3, "for_ns": 90.0})
     calibrate("rst_pulse", typical, v_hold, 7, disturb={"kind": "rst_pulse", "at_us": 3.1, "for_ns": 50.0})
-    add(make_case("manual", typical, v_hold, 8, cal_en=0, band_manual=BAND_MANUAL), {BAND_MANUAL}, "manual")
+    add(new_case("manual", typical, v_hold, 8, cal_en=0, band_manual=BAND_MANUAL), {BAND_MANUAL}, "manual")
     for number, corner in enumerate(("ff_cold", "ss_hot")):
         calibrate(f"corner_{corner}", table[corner], table[corner].v_hold, 9 + number)
+
+    # Dead from code 8 up: band 8 runs at 10 GHz at the hold voltage but gives
+    # no edge, so the first trial reads 0 and the search must settle on band 7.
+    # The swing case lowers the amplitude plane so that codes 8 to 15 stay
+    # below 400 mVpp, the growth case tilts the growth line so that the tank
+    # no longer grows from code 8.
+    on_band_8 = band_at(typical, v_hold, 8, TARGET_HZ)
+    swing_dead = dataclasses.replace(on_band_8, amp_offset=model.DIVIDER_INPUT_VPP - on_band_8.amp_code * DEAD_FROM)
+    growth_dead = dataclasses.replace(on_band_8, growth_rate=-on_band_8.growth_code * DEAD_FROM)
+    calibrate("dead_from_8_swing", swing_dead, v_hold, 11)
+    calibrate("dead_from_8_growth", growth_dead, v_hold, 12)
 
     # seeded random
     rng = random.Random(RANDOM_SEED)

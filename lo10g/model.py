@@ -13,7 +13,9 @@ source capacitance:
 The amplitude is a plane in code and Vctrl through the fitted points. The wake
 time is the bias settling time plus the growth of the tank from its thermal
 level, kT/C, to 90% of the settled amplitude at the small-signal growth rate,
--G / 2C of the admittance across the drains at rest, a line in code.
+-G / 2C of the admittance across the drains at rest, a line in code. A code
+gives divided edges only where that rate is positive and the amplitude reaches
+the divider's design input of 400 mVpp.
 """
 import dataclasses
 import json
@@ -32,6 +34,9 @@ C1_F      = 387e-15
 # varactor's value rather than fitted.
 V_WIDTH_V = 0.25
 BOLTZMANN = 1.380649e-23
+# Least differential swing at the buffer input for which the divide-by-32
+# chain is designed. Below it the chain gives no divided edge.
+DIVIDER_INPUT_VPP = 0.400
 
 FIT_CODES    = (2, 5, 11, 13)
 HELD_OUT     = (0, 8, 15)
@@ -88,11 +93,31 @@ def wake_time(params, code, vctrl):
     """Enable to the settled amplitude, in seconds."""
     if not (math.isfinite(params.growth_rate) and math.isfinite(params.t_bias)):
         raise ModelError("wake time not fitted: growth rate or bias settling missing")
-    rate = params.growth_rate + params.growth_code * np.asarray(code)
+    rate = growth(params, code)
     if np.any(rate <= 0):
         raise ModelError(f"the tank does not grow at code {code}")
     thermal_vpp = 2 * math.sqrt(2) * np.sqrt(BOLTZMANN * (params.temp_c + 273.15) / tank_capacitance(params, code, vctrl))
     return params.t_bias + np.log(0.9 * amplitude(params, code, vctrl) / thermal_vpp) / rate
+
+
+def growth(params, code):
+    """Small-signal growth rate of the tank at rest, 1/s."""
+    if not (math.isfinite(params.growth_rate) and math.isfinite(params.growth_code)):
+        raise ModelError("growth rate not fitted")
+    return params.growth_rate + params.growth_code * np.asarray(code)
+
+
+def divides(params, code, vctrl, threshold_vpp):
+    """Whether the divider sees edges: the tank grows and its settled swing at
+    the buffer input reaches threshold_vpp."""
+    try:
+        threshold = float(threshold_vpp)
+    except (TypeError, ValueError):
+        raise ModelError(f"divider threshold {threshold_vpp!r} is not a number") from None
+    if not (math.isfinite(threshold) and threshold > 0):
+        raise ModelError(f"divider threshold {threshold_vpp!r} is not a positive swing")
+    live = (growth(params, code) > 0) & (amplitude(params, code, vctrl) >= threshold)
+    return bool(live) if np.ndim(live) == 0 else live
 
 
 def band_range(params, code, low=VCTRL_LOW, high=VCTRL_HIGH):
