@@ -52,22 +52,107 @@ itank xlo.xvco.d_p xlo.xvco.d_n dc 0 trrandom(2 10p 30n 1.86u 0)
 * tt from 24 to 14 minutes. Both frequencies of the divide ratio come from this
 * one run; two earlier netlists gave 32.0001 at 1e-4 and 32.0002 at 1e-3.
 .option reltol=1e-3
-.tran 2p 300n 0 2p
 .save v(vdd) v(xlo.buf_p) v(xlo.buf_n) v(div_clk) v(en) v(xlo.vbias) v(xlo.vp) v(xlo.vpf) v(xlo.b3) i(vdd) i(vvco)
 
 .control
 set num_threads=1
 set wr_singlescale
-run
+
+* ---------------------------------------------------------------- run until read
+* The run stops every 10 ns from 80 ns. Once the swing of the last 5 ns is
+* within 1% of the 5 ns before it and the last two blocks of four div_clk
+* periods in the last 35 ns agree within 0.1%, it runs 35 ns more without a
+* stop and ends, and the ratio and currents are read over those 35 ns. A stop
+* shifts the next divided edge by about a picosecond, which is 3e-4 of the
+* ratio over eight periods. The run also ends once the tank has stayed flat for
+* 40 ns without a steady divided clock, or at 300 ns. The stops sit off the
+* 10 ps grid of the noise source.
+stop when time > 80.005n
+tran 2p 300.005n 0 2p
+let half = 0.5*mean(v(vdd))
+let flat_since = -1
+let step_end = 80.005n
+let done = 0
+while done = 0
+  let tank = v(xlo.buf_p) - v(xlo.buf_n)
+  let late = -1
+  let early = -1
+  let div_1 = -1
+  let div_5 = -1
+  let div_9 = -1
+  let window_a = step_end - 10n
+  let window_b = step_end - 5n
+  let window_c = step_end - 35n
+  meas tran early pp tank from=window_a to=window_b
+  meas tran late pp tank from=window_b to=step_end
+  meas tran div_1 when v(div_clk)=half rise=1 from=window_c
+  meas tran div_5 when v(div_clk)=half rise=5 from=window_c
+  meas tran div_9 when v(div_clk)=half rise=9 from=window_c
+  if late > 0.05 and abs(late - early) < 0.01*late
+    if flat_since < 0
+      let flat_since = step_end
+    end
+  else
+    let flat_since = -1
+  end
+  let steady = 0
+  if div_9 > div_5 and div_5 > div_1 and div_1 > 0
+    if abs((div_9 - div_5) - (div_5 - div_1)) < 1e-3*(div_9 - div_5)
+      let steady = 1
+    end
+  end
+  if flat_since > 0 and steady = 1 and step_end < 265n
+    let done = 1
+  else
+    if flat_since > 0 and step_end - flat_since > 39n
+      let done = 2
+    else
+      if step_end > 299n
+        let done = 3
+      else
+        delete all
+        let step_end = step_end + 10n
+        set stop_at = "$&step_end"
+        stop when time > $stop_at
+        resume
+      end
+    end
+  end
+end
+
+* clean read window
+if done = 1
+  delete all
+  let step_end = step_end + 35n
+  set stop_at = "$&step_end"
+  stop when time > $stop_at
+  resume
+end
+let end_ns = 1e9*step_end
+echo "end_ns = $&end_ns"
 
 * ---------------------------------------------------------------- supply figures
-meas tran supply_ma   avg  i(vdd)             from=250n to=300n
-meas tran core_ma     avg  i(vvco)            from=250n to=300n
-meas tran supply_v    find v(vdd)             at=299n
-meas tran vbias_end   find v(xlo.vbias)       at=299n
-meas tran gate_free   find v(xlo.vp)          at=299n
-meas tran gate_held   find v(xlo.vpf)         at=299n
-meas tran band3_level find v(xlo.b3)          at=299n
+* Currents over eight whole div_clk periods of the read window, or over the
+* last 20 ns where the divided clock did not settle.
+let from_t = step_end - 20n
+let to_t = step_end
+if done = 1
+  let window_c = step_end - 33n
+  meas tran div_1 when v(div_clk)=half rise=1 from=window_c
+  meas tran div_9 when v(div_clk)=half rise=9 from=window_c
+  if div_9 > div_1 and div_1 > 0
+    let from_t = div_1
+    let to_t = div_9
+  end
+end
+let read_t = step_end - 1n
+meas tran supply_ma   avg  i(vdd)             from=from_t to=to_t
+meas tran core_ma     avg  i(vvco)            from=from_t to=to_t
+meas tran supply_v    find v(vdd)             at=read_t
+meas tran vbias_end   find v(xlo.vbias)       at=read_t
+meas tran gate_free   find v(xlo.vp)          at=read_t
+meas tran gate_held   find v(xlo.vpf)         at=read_t
+meas tran band3_level find v(xlo.b3)          at=read_t
 if ( supply_ma < 0 & core_ma < 0 & vbias_end > 0.1 )
   let power = -1000 * (supply_ma + core_ma) * supply_v
   let core = -1000 * core_ma

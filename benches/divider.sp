@@ -10,14 +10,11 @@ lo10g divider: bias_ref, bias_filter, vctrl_hold, vco, cml_buffer and div32 at b
 
 * ---------------------------------------------------------------- supplies
 Vdd      vdd      0  {vdd}
-Vbuffer  vdd      vdd_buffer  0
-Vdivider vdd      vdd_divider 0
 
 * ================================================================ oscillator at band 0
 * The VCO on its own bias path, woken from en at band 0 and Vctrl 0.3 V, gives
 * the corner's highest tank frequency. Its buffer and divide-by-32 load the
-* tank and the reference outputs as in the macro. It stays off while the chain
-* below is measured.
+* tank and the reference outputs as in the macro.
 
 * ---------------------------------------------------------------- oscillator logic inputs
 * en rises at 5 ns and bypass and hold follow it for 20 ns, as lo_cal does in
@@ -67,6 +64,20 @@ Xvdiv     vout_p vout_n vdiv_clk vib_div1 vib_div2 vib_conv ven vdd 0 div32
 Cvdiv_clk vdiv_clk 0 10f
 
 * ================================================================ buffer and divide-by-32
+* The chain is a circuit of its own, so the oscillator run and the chain runs
+* each evaluate only their own devices. divider_chain.sh lifts this subcircuit
+* to the top level of a copy of the running deck, which keeps its models,
+* corner, seed, temperature and cells, and the control block loads the copy
+* with source. The subcircuit is never instantiated here. ngspice reseeds on
+* source, so in a mismatch sample the chain's devices take the first draws of
+* the seed and not those after the oscillator's.
+.subckt divider_chain
+
+* ---------------------------------------------------------------- supplies
+Vdd      vdd      0  {vdd}
+Vbuffer  vdd      vdd_buffer  0
+Vdivider vdd      vdd_divider 0
+
 * ---------------------------------------------------------------- chain logic inputs
 * en and bypass are held at their settled levels by the control block, except
 * in the standby run. The edges sit off the 10 ps grid of the noise source.
@@ -101,8 +112,8 @@ Xdiv     out_p out_n div_clk ibias_div1 ibias_div2 ibias_conv en vdd_divider 0 d
 * density is an estimate of the stage's own noise: the two 680 ohm loads give
 * 3.5 pA/rtHz across the pair and the data pair's channel noise about 9 pA/rtHz
 * (gm near 5 mS), so 10 pA/rtHz, or 2.24 uA rms in 10 ps steps over 50 GHz.
-* It runs in every chain run, with mismatch or without. The oscillator run,
-* where the chain is off, and the standby run hold it back.
+* It runs in every chain run, with mismatch or without. The standby run holds
+* it back.
 Vlat1     lat1     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
 Vlat2     lat2     0 dc 0 trrandom(2 10p 0.5n 2.24 0)
 Blat1     xdiv.xdiv1.m_p xdiv.xdiv1.m_n i = 1e-6*v(lat1)
@@ -119,10 +130,20 @@ Rlevel2  level90  level50  400k
 Rlevel3  level50  level10  400k
 Rlevel4  level10  0        100k
 
+.ends divider_chain
+
 .control
 set num_threads=1
 option noinit
-save vdd div_clk in_p in_n level10 level50 level90 i(Vbuffer) i(Vdivider) buf_p buf_n
+save buf_p buf_n
+
+* ---------------------------------------------------------------- chain circuit
+* source makes the chain the current circuit, and setcirc counts the newest
+* circuit as 1, so the chain is 1 and the oscillator 2 from here on.
+shell sh $ROOT/benches/divider_chain.sh
+source divider_chain.sp
+option noinit
+save vdd div_clk in_p in_n level10 level50 level90 i(Vbuffer) i(Vdivider)
 
 * ---------------------------------------------------------------- headroom
 * Operating point with the chain's en held high and its bypass released
@@ -181,18 +202,11 @@ if running > 1u
 end
 
 * ---------------------------------------------------------------- highest tank frequency
-* The chain is off, which more than halves the CPU time of this run. Each 10 ns
-* step from 40 ns ends the run once the swing of the last 5 ns is within 1% of
-* the 5 ns before it, and the frequency is read over the last 5 ns.
+* Each 10 ns step from 40 ns ends the run once the swing of the last 5 ns is
+* within 1% of the 5 ns before it, and the frequency is read over the last 5 ns.
 * The step ends sit off the 10 ps grid of the noise source, because a stop on
 * the grid ended the run at ss_cold with a time step too small.
-reset
-alter Ven_src pwl = [ 0 0 1 0 ]
-alter Vbyp_src pwl = [ 0 0 1 0 ]
-alter Vin_p sin = [ 0 0 13.4g ]
-alter Vin_n sin = [ 0 0 13.4g ]
-alter Vlat1 trrandom = [ 2 10p 1 2.24 0 ]
-alter Vlat2 trrandom = [ 2 10p 1 2.24 0 ]
+setcirc 2
 stop when time > 40.005n
 tran 2p 200n 0 2p
 let flat = 0
@@ -242,14 +256,12 @@ destroy all
 * ---------------------------------------------------------------- chain, 13.4 GHz
 * The chain starts from its operating point with en high, because its buffer
 * and latch bias nodes charge their coupling capacitors for about 50 ns after
-* en. The oscillator is off and its noise source held back past every run.
+* en.
+setcirc 1
 reset
 option rshunt=1e12
 alter Ven_src pwl = [ 0 $supply 1 $supply ]
 alter Vbyp_src pwl = [ 0 0 1 0 ]
-alter Vven_src pwl = [ 0 0 1 0 ]
-alter Vvbyp_src pwl = [ 0 0 1 0 ]
-alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
 alter Vin_p sin = [ 0 0.1 13.4g ]
 alter Vin_n sin = [ 0 -0.1 13.4g ]
 tran 2p 18n 0 2p
@@ -286,9 +298,8 @@ end
 destroy all
 
 * ---------------------------------------------------------------- chain, 1.15 times the highest tank frequency
-* Each chain run starts from the circuit read afresh: run straight after the
-* 13.4 GHz run, the next transient failed its first time point at the idle hold
-* reference's pnp at ff_cold and in one mismatch sample.
+* Each chain run starts from the circuit read afresh, which also restarts the
+* latch noise from the seed.
 if $f_max > 0
   let margin = 1.15*$f_max
   set margin_hz = "$&margin"
@@ -296,9 +307,6 @@ if $f_max > 0
   option rshunt=1e12
   alter Ven_src pwl = [ 0 $supply 1 $supply ]
   alter Vbyp_src pwl = [ 0 0 1 0 ]
-  alter Vven_src pwl = [ 0 0 1 0 ]
-  alter Vvbyp_src pwl = [ 0 0 1 0 ]
-  alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
   alter Vin_p sin = [ 0 0.1 $margin_hz ]
   alter Vin_n sin = [ 0 -0.1 $margin_hz ]
   tran 2p 18n 0 2p
@@ -324,9 +332,6 @@ end
 * ---------------------------------------------------------------- standby
 reset
 option rshunt=1e12
-alter Vven_src pwl = [ 0 0 1 0 ]
-alter Vvbyp_src pwl = [ 0 0 1 0 ]
-alter Vnoise trrandom = [ 2 10p 1 1.95 0 ]
 alter Vlat1 trrandom = [ 2 10p 1 2.24 0 ]
 alter Vlat2 trrandom = [ 2 10p 1 2.24 0 ]
 alter Ven_src pwl = [ 0 0 1 0 ]

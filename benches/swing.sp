@@ -120,8 +120,9 @@ foreach code 0 15
       if late > 0.05 and abs(late - early) < 0.01*late
         let flat = 1
       else
-        * A tank still at the noise level and not growing after 60 ns is dead.
-        if step_end > 55n and late < 0.01 and late < 1.05*early
+        * A tank still below 10 mVpp and growing by less than 1% a nanosecond
+        * 45 ns after en cannot reach the swing within the 150 ns wake limit.
+        if step_end > 45n and late < 0.01 and late < 1.05*early
           let flat = 3
         else
           if step_end > 155n

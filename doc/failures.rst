@@ -71,13 +71,18 @@ and view that showed them.
    centred the curve, but see 1.11.
 
 1.11 Varactor Q of about 1 at 10 GHz
-   The 1 um varactors looked lossless in the quasi-static model. With the
-   kit's RF model (rfmode=1, channel delay and gate resistance) their Q is
-   about 1, and the core stopped oscillating at Vctrl 0.6 V and above at
-   ss_cold. The varactor is now 20 units of 6 um by 0.3 um per side in the RF
-   model. Small units keep the model's 40 ohm of gate resistance per instance
-   off the tank. The short channel also moved the step towards the hold, so
-   the thick-oxide varactor was dropped.
+   The 1 um varactors looked lossless in the kit's quasi-static model. In
+   exploration runs with the kit's RF model (rfmode=1, channel delay and gate
+   resistance) their Q was about 1, and the core stopped oscillating at Vctrl
+   0.6 V and above at ss_cold. The varactor is now 20 units of 6 um by 0.3 um
+   per side, because small units keep the RF model's 40 ohm of gate
+   resistance per instance off the tank, and the short channel also moved the
+   step towards the hold, so the thick-oxide varactor was dropped. The
+   netlists and every CI bench use the quasi-static model. The RF model ran
+   only in those exploration runs, about 2.5 times slower, and it gave 30%
+   less swing at ss_cold, code 15, Vctrl 0.9 V on the schematic, so the
+   quasi-static figures are optimistic at the slow corners. The item is
+   listed in the pending list.
 
 1.12 Band step above 1.2%
    With 2.6 um bank units the step from code 0 to 1 was 1.25% at tt and 1.38%
@@ -373,6 +378,26 @@ and view that showed them.
    its space, and the CI run of commit 3c59919 ended in SIGNOFF OPEN.
 
 
+4.14 Stops shifted the divided edges
+   The chain run first ended once its last 60 ns held 17 divided edges, with a
+   stop every 10 ns from 80 ns. At tt it ended at 100 ns with a ratio of
+   31.9889 against 32.0000 from the 300 ns run, because the window took in
+   periods from 52 ns, while the divider's period was still settling. With a
+   test that two blocks of four periods agree and stops every 5 ns, the ratio
+   read 31.9993. Each stop and resume shifts the next divided edge by about a
+   picosecond, and the period after it takes the shift back, so a short
+   window that holds a stop is off by up to 3e-4. The steady test now allows
+   0.1% between the two blocks, the stops come every 10 ns, and the ratio and
+   the currents are read over 35 ns run without a stop.
+
+4.15 Swing cases ended before the gate current settled
+   Checking the swing cases for a flat envelope from 30 ns instead of 40 ns
+   ended the code 0 cases at 30 ns at tt, with the swing within 0.2% of the
+   old figure, but the core's gate current read 1.68 uA instead of 53 nA, so
+   the settled vbias offset read -1.39% instead of -0.05%. The gate bias is
+   still recovering from the end of the bypass there. The checks stay at 40 ns
+   and 10 ns steps, and only a dead case now ends at 50 ns instead of 60 ns.
+
 5. Model and logic
 ==================
 
@@ -406,7 +431,18 @@ and view that showed them.
    The CI run of commit bf96ee0 ended in SIGNOFF FAIL on one fault item. The
    swapped-bits fault of vco_core was aimed at the agreement row, which is
    refused at ss_cold and ss_hot because held-out code 15 is dead there, so
-   the fault could change nothing. A project row, agreement_sustained, holds
-   the same figure to the same 1.5% at tt and ff_cold, where codes 0, 8 and
-   15 all sustain, and the fault is now judged on it. The agreement row is
-   unchanged and stays pending at the slow corners.
+   the fault could change nothing. A project row that copied the agreement
+   row at tt and ff_cold only was added so that the fault would be caught,
+   which made a row for a fault. That row is deleted. The fault aims at the
+   locked agreement row again and is listed in the pending list until the
+   row passes at every corner.
+
+5.6 Model oscillator that could not die
+   The cocotb oscillator gave div_clk edges at every code, while at ss_cold
+   and ss_hot the model's own swing at the hold voltage is below 400 mVpp
+   from code 7 up and its growth rate is negative from code 14 up. The
+   transistor chain gives no divided edge there, so the calibration rows
+   passed on the model where the circuit fails. The model oscillator now
+   gives no edge at a code whose growth rate is not positive or whose swing
+   at the buffer input is below 400 mVpp, and the expected outcomes of the
+   logic bench walk the real search, in which a dead code counts 0.

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 BAND_LOW_HZ  = 9.6e9
 BAND_HIGH_HZ = 10.4e9
 VCTRL_LOW    = 0.3
@@ -90,13 +92,16 @@ def frequency(edges):
 
 
 def divide_ratio(tank_edges, divided_edges):
-    """Tank frequency over divided frequency, both taken between the first and
-    last divided edge so that both count the same window."""
+    """Tank cycles between the first and last divided edge over the divided
+    periods there. The tank's cycle count is interpolated between its edges, so
+    a tank whose frequency still drifts in the window is counted exactly."""
     if len(divided_edges) < 2:
         raise MeasureError(f"{len(divided_edges)} divided edges are too few")
     start, stop = divided_edges[0], divided_edges[-1]
-    inside = [edge for edge in tank_edges if start <= edge <= stop]
-    return frequency(inside) / frequency(divided_edges)
+    if len(tank_edges) < 2 or start < tank_edges[0] or stop > tank_edges[-1]:
+        raise MeasureError("the tank edges do not span the divided edges")
+    cycles = np.interp([start, stop], tank_edges, np.arange(len(tank_edges)))
+    return (cycles[1] - cycles[0]) / (len(divided_edges) - 1)
 
 
 def steady_start(edges, tolerance=0.05):
@@ -249,6 +254,12 @@ def woken_tank(time, tank, enable, vdd, window):
     return enable_edges, tank_edges, cycles, final
 
 
+# The chain run ends 35 ns after its divided clock is steady, with no stop in
+# between, so the ratio is read over the steady edges of the last 33 ns.
+DIVIDED_WINDOW = 33e-9
+DIVIDED_LEAST  = 9
+
+
 def chain_figures(time, tank, divided, enable, vdd):
     """Wake, divide ratio and amplitude drift of the whole-circuit run. A figure
     that cannot be taken is left out and its reason returned, so that the row
@@ -260,15 +271,18 @@ def chain_figures(time, tank, divided, enable, vdd):
         "wake_ns": (settle_time(cycles, final) - enable_edges[0]) * 1e9,
         "final_vpp_diff_mv": final * 1e3,
         "amplitude_drift_pct": 100 * (final - earlier) / final,
-        "tank_ghz": frequency([edge for edge in tank_edges if edge >= end - 100e-9]) / 1e9,
+        "tank_ghz": frequency([edge for edge in tank_edges if edge >= end - DIVIDED_WINDOW]) / 1e9,
     }
     missing = []
     divided_edges = crossings(time, divided, vdd / 2)
-    settled = [edge for edge in divided_edges if edge >= end - 100e-9]
     try:
+        steady = steady_start(divided_edges)
+        settled = [edge for edge in divided_edges if edge >= max(steady, end - DIVIDED_WINDOW)]
+        if len(settled) < DIVIDED_LEAST:
+            raise MeasureError(f"only {len(settled)} steady divided edges in the last {DIVIDED_WINDOW * 1e9:.0f} ns")
         figures["divide_ratio"] = divide_ratio(tank_edges, settled)
         figures["div_clk_mhz"] = frequency(settled) / 1e6
-        figures["first_divided_edge_ns"] = (steady_start(divided_edges) - enable_edges[0]) * 1e9
+        figures["first_divided_edge_ns"] = (steady - enable_edges[0]) * 1e9
     except MeasureError as error:
         missing.append(f"divided clock: {error}")
     return figures, missing

@@ -83,6 +83,29 @@ def test_dead_divider_leaves_only_its_figures_out():
     assert len(missing) == 1
 
 
+def test_ratio_is_read_over_the_steady_edges_of_the_last_33_ns():
+    # divided by 16 until 250 ns, then by 32: only the steady last part counts
+    time, tank = sampled(growing_tank(10e-9, 20e-9), 320e-9, 2e-12)
+    divided = [1.2 if (t < 250e-9 and (t % 1.6e-9) < 0.8e-9) or (t >= 250e-9 and ((t - 250e-9) % 3.2e-9) < 1.6e-9)
+               else 0.0 for t in time]
+    enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
+    figures, missing = measure.chain_figures(time, tank, divided, enable, 1.2)
+    assert missing == []
+    assert figures["divide_ratio"] == pytest.approx(32, rel=1e-3)
+    # the /16 wave's last rise is at 249.6 ns, so the first steady rise is 253.2 ns
+    assert figures["first_divided_edge_ns"] == pytest.approx(248.2, abs=0.1)
+
+
+def test_sparse_divided_edges_leave_the_ratio_out():
+    # a rising edge every 43 ns, like a latch that hardly toggles
+    time, tank = sampled(growing_tank(10e-9, 20e-9), 300e-9, 2e-12)
+    divided = [1.2 if (t % 43e-9) < 20e-9 else 0.0 for t in time]
+    enable = [1.2 if t >= 5e-9 else 0.0 for t in time]
+    figures, missing = measure.chain_figures(time, tank, divided, enable, 1.2)
+    assert "divide_ratio" not in figures
+    assert "steady divided edges" in missing[0]
+
+
 def test_noise_on_a_dead_tank_fails():
     time, tank = sampled(lambda t: 0.5e-3 * math.sin(2 * math.pi * 9.5e9 * t), 300e-9, 2e-12)
     divided = [0.0 for _ in time]
