@@ -398,6 +398,13 @@ and view that showed them.
    still recovering from the end of the bypass there. The checks stay at 40 ns
    and 10 ns steps, and only a dead case now ends at 50 ns instead of 60 ns.
 
+4.16 Looser tolerance lost the swing bench's gate current
+   The swing bench run with reltol 1e-3, as the chain runs, read the code 0
+   swing at Vctrl 0.3 V 0.67% lower at tt, and the core's gate current as
+   14 nA instead of 53 nA, and -0.4 nA at Vctrl 0.9 V. The gate current is a
+   DC average of nanoamps under milliamps of carrier current, which the
+   looser tolerance does not resolve. The swing bench keeps reltol 1e-4.
+
 5. Model and logic
 ==================
 
