@@ -106,9 +106,10 @@ from bit 3 down. Each measurement settles for 2 reference cycles, counts the
 rising edges of ``div_clk`` over a window of 40 cycles (800 ns, so 10.0 GHz
 gives 250 counts) and reads the count 4 cycles after the window closes. The
 window enters the ``div_clk`` domain through two flip-flops. A trial bit is
-kept when its count reaches 250, so the search ends at the largest code c with
-N(c) >= 250. Codes c and c+1 are then counted again (c alone at code 15) and
-the count nearer 250 is kept. ``cal_error`` is set when the kept count is 0 or
+kept when its count reaches 250, so with every code alive the search ends at
+the largest code c with N(c) >= 250. A code whose tank gives no divided edge
+counts 0 and clears its bit. Codes c and c+1 are then counted again (c alone
+at code 15) and the count nearer 250 is kept. ``cal_error`` is set when the kept count is 0 or
 more than 5 counts from 250 (a band step of 3 counts plus two). ``hold`` falls
 and ``cal_done`` rises when the search ends; ``band``, ``cal_done`` and
 ``cal_error`` hold until ``en`` falls, and a drop of ``en`` or ``rst_n``
@@ -131,12 +132,11 @@ cal_done (search ends at 15)         4.79 us (five measurements)
 6. Electrical characteristics
 =============================
 
-The table gives each row of the specification with its figure at each corner.
-Transistor figures come from the CI run of commit 3c59919 (the extracted
-vco_core with every other block on its schematic, on the real bias path).
-Model and logic figures come from ``signoff sim`` runs of their benches on the
-tree of commit f0ec240, with the same circuit. Figures that miss their limit
-are pending (section 9).
+The table gives each row of the specification with its figure at each corner,
+from the CI run of commit f9220a2 on a clean clone: the extracted vco_core with every
+other block on its schematic, on the real bias path, and the model fitted to
+that circuit at each corner. Figures that miss their limit are pending
+(section 9).
 
 =============================  ================  ========  ========  ========  ========  ==========================
 Row                            Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
@@ -146,10 +146,10 @@ band_step (%)                  <= 1.2            0.926     refused   refused   0
 room_above_hold (%)            >= 2              2.39      refused   refused   2.48      tuning, extracted core
 room_below_hold (%)            >= 2              0.98      refused   refused   1.19      tuning, extracted core
 swing, least case (mVpp)       >= 400            529.1     dead      dead      779.0     swing, extracted core
-wake, band 8 (ns)              <= 150            12.1      24.6      23.6      7.4       chain, extracted core
+wake, band 8 (ns)              <= 150            12.1      24.6      23.6      7.5       chain, extracted core
 wake_all_codes (ns)            <= 150            10.1      dead      dead      4.5       swing, extracted core
-power (mW)                     < 15 at tt        14.07     7.00      9.39      19.59     chain, extracted core
-chain, divide ratio            31.84 to 32.16    32.0000   none      431.7     32.0000   chain, extracted core
+power (mW)                     < 15 at tt        14.04     6.93      9.37      19.61     chain, extracted core
+chain, divide ratio            31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
 divider_speed, 13.4 GHz        31.84 to 32.16    33.92     none      none      31.9974   divider, schematic
 divider_margin                 31.84 to 32.16    32.0000   none      none      32.0014   divider, schematic
 standby_current (uA)           <= 10             0.266     0.004     0.890     0.253     divider, schematic
@@ -167,7 +167,7 @@ phase_noise, estimate (dBc/Hz) <= -105, stretch  -98.3     -92.7     -91.4     -
 "Refused" marks a tuning or agreement figure withheld because some points do
 not sustain their swing (codes 11 to 15 towards 0.9 V at the slow corners).
 "Dead" marks band 15, which does not start from noise at ss_cold, and at ss_hot
-at 0.9 V. The logic rows are met: ``logic_bench`` reports 0 failures over 53
+at 0.9 V. The logic rows are met: ``logic_bench`` reports 0 failures over 55
 cases, ``logic_reset`` 0 unknown outputs, and the routed block has +0.507 ns of
 setup slack, +0.122 ns of hold slack and no route violation at the slow and
 fast corners with a 5% derate.
@@ -203,7 +203,14 @@ with the shortest bypass) plus the growth from the tank's kT/C level to 90% of
 the amplitude at the small-signal rate -G/2C, read from the admittance across
 the drains at rest for each fitted code.
 
-The fitted parameters of the calibration runs are given below. They are also
+A code gives divided edges in the model only where its growth rate is
+positive and its swing at the buffer input reaches 400 mVpp, the input for
+which the divider is designed. The model oscillator of the calibration and
+logic benches gives no ``div_clk`` edge at any other code, as the transistor
+chain gives none at band 8 at ss_cold.
+
+The fitted parameters of the calibration runs of the CI run of commit f9220a2 are given
+below. They are also
 ``lo10g/model_corners.json``, from which the logic bench draws its corners.
 
 =========  =====  =====  =====  =====  =====  =======  ===========  ==========
@@ -218,8 +225,8 @@ ff_cold    237.4  5.95   288.1  62.5   0.604  0.6424   12 (0.15)    1.38
 
 The model's frequency error against the transistors at the held-out codes is
 given below, worst over Vctrl 0.3 V, the hold voltage and 0.9 V, from the
-agreement runs. At the slow corners code 15 does not sustain at any of the
-three points, so its error is not taken.
+agreement runs of the same CI run. At the slow corners code 15 does not
+sustain at any of the three points, so its error is not taken.
 
 =========  ========  ========  =========
 Corner     code 0    code 8    code 15
@@ -230,8 +237,21 @@ ss_hot     -0.63%    -0.15%    dead
 ff_cold    -0.33%    -0.15%    -0.22%
 =========  ========  ========  =========
 
+The model's swing error at the same points, worst over the three Vctrl points,
+is given below. The amplitude plane is least exact at the Vctrl ends, and at
+ss_cold code 8 at 0.9 V the model gives 18.5% less swing than the transistors.
+
+=========  ========  ========  =========
+Corner     code 0    code 8    code 15
+=========  ========  ========  =========
+tt         -4.5%     -3.3%     -5.8%
+ss_cold    -6.1%     -18.5%    dead
+ss_hot     +6.1%     -10.7%    dead
+ff_cold    -4.0%     +1.9%     -5.5%
+=========  ========  ========  =========
+
 The model's wake time at code 8 is 7.7, 44.8, 21.6 and 4.6 ns at tt, ss_cold,
-ss_hot and ff_cold, against 12.1, 24.6, 23.6 and 7.4 ns from the chain bench.
+ss_hot and ff_cold, against 12.1, 24.6, 23.6 and 7.5 ns from the chain bench.
 The chain starts from a seeded noise current larger than the kT/C level, and
 at ss_cold its tank grows well before ``vbias`` comes within 1% of its rest
 value (30.8 ns), so the model is not a close wake estimate. The calibration bench uses it
@@ -240,8 +260,8 @@ only to hold back ``div_clk`` until the oscillator runs.
 8. Plots
 ========
 
-The tuning curves at each corner, from the tuning runs of the CI run of commit
-3c59919 on the extracted core (hollow points do not sustain their swing):
+The tuning curves at each corner, from the tuning runs of the CI run of
+commit f9220a2 on the extracted core (hollow points do not sustain their swing):
 
 .. image:: plots/tuning.png
    :width: 80%
@@ -252,13 +272,14 @@ The buffer-input swing of the same kicked points, over codes:
    :width: 80%
 
 The wake of the whole circuit at tt, band 8, from the chain run of the same CI
-run (extracted core, ``lo_cal`` co-simulated):
+run (extracted core, ``lo_cal`` co-simulated), which ends 35 ns after its
+divided clock is steady:
 
 .. image:: plots/wake_tt.png
    :width: 70%
 
 The band search of ``lo_cal`` around the model at each corner, from the
-calibration runs of section 6 (count of each measurement, and the model's
+calibration runs of the same CI run (count of each measurement, and the model's
 frequency at the hold voltage with the chosen band):
 
 .. image:: plots/calibration.png
@@ -281,9 +302,10 @@ swing, wake_all_codes   band 15 does not start from noise at ss_cold (1.88 mA of
 band_step               0.926% at tt; refused at the slow corners
 room_above_hold         2.39% at tt; refused at the slow corners
 room_below_hold         0.98% at tt, 1.19% at ff_cold, against 2%
-chain                   no division at ss_cold, 431.7 at ss_hot
+chain                   no division at ss_cold and ss_hot
 divider_speed           33.92 at tt, no division at the slow corners
 divider_margin          no division at the slow corners
+divider_margin_mismatch 34.49 in mismatch sample 4 at tt
 headroom_latch          11.7, 6.5 and -79.5 mV at tt, ss_cold and ss_hot
 vbias_wake_settling     -0.74% at ss_cold
 agreement               refused at the slow corners (dead code 15); 0.84% over the

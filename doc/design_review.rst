@@ -12,7 +12,9 @@ lo10g design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The table below lists each fault they showed with
 its failing case, the fix taken into the plan, the test or run that covers it,
-and the result so far. Results come from the schematic view at the corner named.
+and the result so far. Unless a row names another run, results come from the
+CI run of commit f9220a2 on a clean clone, with the core extracted from its layout and
+the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ and the result so far. Results come from the schematic view at the corner named.
        vbias pulled to VSS when en falls.
      - ref_start (vbias error 20 ns after en), chain (vbias error and
        amplitude drift at the end)
-     - ref_start: vbias error 20 ns after en -0.11% (tt), -0.96% (ss_cold, missed), -0.27% (ss_hot), +0.15% (ff_cold). chain: vbias against the reference at 299 ns +1.32% at tt and +1.71% at ff_cold (missed, pending), amplitude drift 0.005% at tt over the last 50 ns, wake 14 to 27 ns at every corner.
+     - ref_start: vbias error 20 ns after en +0.02% (tt), -0.74% (ss_cold, missed, pending), +0.10% (ss_hot), +0.31% (ff_cold). swing: settled vbias offset -0.08 to +0.09% at every corner (row vbias_end_settling, met). chain: wake 7.5 to 24.6 ns at every corner, amplitude drift -0.008% at tt over the last 50 ns.
    * - R2
      - The search ends at the largest c with N(c) >= 250, so comparing with c-1
        can keep the wrong band; code 0 is never counted; no clock still gives
@@ -42,14 +44,14 @@ and the result so far. Results come from the schematic view at the corner named.
      - Count c and c+1 (c alone at 15), keep the count nearer 250, set
        cal_error for a kept count of 0 or more than a step plus two counts away.
      - cocotb directed cases
-     - logic_bench (signoff sim, tree of commit f0ec240): 53 cases, 0 failures, with 10 GHz at 10%, 50%, 70% and 90% of a 1.2% step, above f(0) and below f(15), a stuck count, and the model at each corner. The planted c-1 comparison fails the 70% case. Fixed.
+     - logic_bench: 55 cases, 0 failures, with 10 GHz at 10%, 50%, 70% and 90% of a 1.2% step, above f(0) and below f(15), a stuck count, a dead first trial code, and the model at each corner. The planted c-1 comparison fails the 70% case (faults check). Fixed.
    * - R3
      - The first window counts while vctrl_int moves and before div_clk starts.
      - serious
      - hold asserted on entry to WAKE, first window 10 reference cycles after
        the synchronised en.
      - cocotb with gated div_clk; chain prints the first divided edge
-     - Bypass and hold timing of lo_cal run in chain; first steady divided edge 23.0 ns after en at tt. logic_bench: div_clk gated until 150 ns after en gives the expected band; the first window opens 220 to 240 ns after en. Fixed.
+     - Bypass and hold timing of lo_cal run in chain; first steady divided edge 23.6 ns after en at tt. logic_bench: div_clk gated until 150 ns after en gives the expected band; the first window opens 220 to 240 ns after en. Fixed.
    * - R4
      - A VDD/2 hold gives 0.54 V at 1.08 V and fights the loop filter.
      - serious
@@ -64,7 +66,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - At least 6% per band, step at most 1.2%, at least 2% above and below
        the hold frequency in every band at every corner.
      - tuning prints room per code and band step
-     - tuning: room above hold 2.38% and below 5.05% (least over codes), band step 1.07%, least band tuning 7.6% at tt. Room above is 0.51% at ss_cold (missed, pending).
+     - tuning: room above hold 2.39% and below 0.98% (least over codes, below missed), band step 0.926% at tt; 2.48%, 1.19% and 0.856% at ff_cold. Refused at ss_cold and ss_hot, where codes 11 to 15 towards 0.9 V do not sustain (pending).
    * - R6
      - A model with the varactor in parallel with the bank misses codes 0 and
        15 by more than 1.5%.
@@ -72,20 +74,20 @@ and the result so far. Results come from the schematic view at the corner named.
      - 1/w^2 = L_eff (C_d + code C_u + C1 C_s / (C1 + C_s)), fitted at codes 2,
        5, 11 and 13.
      - model unit test and agreement bench
-     - Unit test recovers a synthetic network within 0.2% at every code. agreement (signoff sim, extracted core): 0.42% at tt and 0.33% at ff_cold at codes 0, 8 and 15; refused at ss_cold and ss_hot, where code 15 is dead (0.84% and 0.63% over the points that sustain).
+     - Unit test recovers a synthetic network within 0.2% at every code. agreement: 0.42% at tt and 0.33% at ff_cold at codes 0, 8 and 15; refused at ss_cold and ss_hot, where code 15 is dead (0.84% and 0.63% over the points that sustain).
    * - R7
      - With T2's centre tap at VSS nothing sets the core current.
      - serious
      - rdeg of about 50 ohm of rppd from T2's centre tap to VSS.
      - chain prints the core current
-     - chain: core current 3.48 mA at tt while oscillating (budget 3.0 mA), 1.74 mA ss_cold, 2.29 mA ss_hot, 4.83 mA ff_cold.
+     - chain: core current 4.08 mA at tt while oscillating, 2.23 mA ss_cold, 2.99 mA ss_hot, 4.93 mA ff_cold. The spread follows the reference (G1, open).
    * - R8
      - Open band switches with nodes at VSS are pulled below ground by the
        swing and conduct.
      - serious
      - Open-switch nodes lifted through at least 30 kohm of rhigh.
      - tuning prints the open switches' peak Vgs and Vgd
-     - tuning: open switches' peak Vgs 0.002 V and Vgd 1.16 V at tt, 0.084 and 1.37 V at ff_cold; the switches stay off.
+     - tuning: open switches' peak Vgs -0.099 V and Vgd 1.007 V at tt, -0.089 and 1.153 V at ff_cold; the switches stay off.
    * - R9
      - The reference current rises when hot, so the stacks lose headroom at
        ss_hot and ff 1.08 V 85 C.
@@ -93,7 +95,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - Headroom rule and divider toggle margin at ss_cold, ss_hot and ff
        1.08 V 85 C.
      - operating-point bench and divider sweep at those corners
-     - divider bench divides by 32 at 8.5 GHz at every corner and at 11.5 GHz at tt and ff_cold only. A hand operating-point check found the latch clock switches 63 to 132 mV short of the headroom rule at ss_cold and ss_hot. Still open.
+     - divider: 33.92 at 13.4 GHz at tt, no division at ss_cold and ss_hot, 31.9974 at ff_cold; at 1.15 f_max 32.0000 (tt) and 32.0014 (ff_cold), no division at the slow corners. The latch clock switches keep 11.7, 6.5, -79.5 and 113.5 mV above Vdsat (row headroom_latch). Still open, pending.
    * - R10
      - The drain reaches about 2 V at ff_cold while the gate swings in
        antiphase.
@@ -101,7 +103,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - C1 drawn from drain to source, peaks at most 1.5 V (Vgs, Vgd) and
        1.8 V (Vds) at ff_cold, T2 ratio chosen for it.
      - swing prints the core devices' peaks
-     - swing: peak Vgs, Vgd, Vds 1.37, 1.62, 1.45 V at ff_cold; Vgd missed (row core_stress_vgd, pending).
+     - swing: peak Vgs, Vgd, Vds 1.35, 1.35, 1.33 V at ff_cold, the highest corner; met.
    * - R11
      - The C2 node touches only capacitors.
      - moderate
@@ -115,7 +117,7 @@ and the result so far. Results come from the schematic view at the corner named.
      - Flow times div_clk at 2.5 ns; analog power summed again to 12.1 mW;
        chain CPU time measured at tt.
      - chain CPU time at tt; the flow script
-     - chain CPU time at tt about 13 minutes (the 12-minute budget is missed); the whole signoff run took 14 minutes on 8 cores; the flow is not built yet.
+     - chain: 20.4 CPU-minutes at tt, against 20 a corner; .ci/run took 118 minutes on 8 cores against 60 (section 7, G6). The flow runs in CI (logic_flow).
 
 2. Second review
 ================
@@ -140,7 +142,7 @@ of the project's own configuration.
      - Divider bench of buffer and whole divide-by-32 at 13.4 GHz (1.15 times
        the highest tank frequency) with 400 mVpp input, at every corner.
      - row divider_speed
-     - Ratio at 13.4 GHz 35.66 (tt), no division (ss_cold, ss_hot), 31.99 (ff_cold). Still open and listed.
+     - Ratio at 13.4 GHz 33.92 (tt), no division (ss_cold, ss_hot), 31.9974 (ff_cold). Still open and listed.
    * - C2
      - With en low the buffer outputs rise to VDD and DC-coupled, tail-less
        clock devices would conduct fully; the converter and TSPC stages have
@@ -149,7 +151,7 @@ of the project's own configuration.
      - Clock inputs AC-coupled and biased from the reference current, which
        is zero with en low; converter and TSPC stages turned off by en.
      - row standby_current (divider bench, en low)
-     - standby current 0.19 uA (tt), 0.004 (ss_cold), 0.06 (ss_hot), 0.39 uA (ff_cold) against 10 uA. Fixed.
+     - standby current 0.266 uA (tt), 0.004 (ss_cold), 0.890 (ss_hot), 0.253 uA (ff_cold) against 10 uA. Fixed.
    * - C3
      - VBE plus an NMOS forcing pair plus a PMOS mirror needs more than 1.08 V
        at -20 C, so the hold reference starves while its ratio row passes.
@@ -157,7 +159,7 @@ of the project's own configuration.
      - A topology that fits 1.08 V at -20 C, with the hold voltage itself held
        to 0.6 V +- 20 mV at every corner.
      - rows hold_voltage, hold_isolation, hold_isolation_high
-     - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. The model benches measure vctrl_int at their hold points (0.599 to 0.643 V with the core oscillating) and fit the model there.
+     - Folded forcing pair; hold voltage 0.592 to 0.609 V at every corner. Fixed. The model benches measure vctrl_int at their hold points (0.599 to 0.642 V with the core oscillating) and fit the model there.
 
 3. Plan change: core bias, varactor and band unit
 =================================================
@@ -262,7 +264,7 @@ others from hand calculation.
      - The replica is one 0.8 um finger of the core device. The tuning bench
        prints the replica's Vds margin at every corner (row
        replica_headroom).
-     - CI: replica Vds margin 260.6 (tt), 160.3 (ss_cold), 93.3 (ss_hot), 426.3 mV (ff_cold). Met.
+     - CI: replica Vds margin 254.2 (tt), 165.3 (ss_cold), 97.6 (ss_hot), 409.5 mV (ff_cold). Met.
    * - P5
      - rdeg measures 44.7 ohm, not 40 ohm, because of its contact heads.
      - minor
@@ -295,8 +297,8 @@ the plan's, with the same ratio and Q.
 
 The first landing was read again on the real bias path. The table gives each
 finding with its failing case, the fix taken and the run that covers it. The
-results name their run. Runs marked CI come from the CI run of the tree that
-carries this table, with the core extracted from its layout. Runs marked
+results name their run. Runs marked CI come from the CI run of commit f9220a2 on a
+clean clone, with the core extracted from its layout. Runs marked
 exploration used copies of the benches on the schematic view and are not part
 of CI.
 
@@ -327,14 +329,14 @@ of CI.
        (section 3). The reference itself still falls at slow and cold.
      - swing prints the core current per case, tuning prints the replica's
        Vds margin
-     - CI, swing (commit 87ff32b): the frozen wake error, not the reference, was most of the slow corners' loss (section 5). Band 0 at ss_cold now runs at 3.38 mA and 932 mVpp (1.54 mA and 355 mVpp before), but band 15 still does not start there (1.88 mA). Open, pending.
+     - CI, swing: the frozen wake error, not the reference, was most of the slow corners' loss (section 5). Band 0 at ss_cold now runs at 3.38 mA and 930 mVpp (1.54 mA and 355 mVpp before the change of section 5), but band 15 still does not start there (1.88 mA). Open, pending.
    * - F3
      - Wake was judged at band 8 alone.
      - serious
      - The swing bench wakes codes 0 and 15 at both Vctrl ends from en and
        the seeded noise, with no kick. Row wake_all_codes.
      - swing
-     - CI, swing and chain (commit 87ff32b): band 8 wakes in 12.1 ns (tt), 24.6 ns (ss_cold), 23.6 ns (ss_hot) and 7.4 ns (ff_cold), so the wake row is met. Band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
+     - CI, swing and chain: band 8 wakes in 12.1 ns (tt), 24.6 ns (ss_cold), 23.6 ns (ss_hot) and 7.5 ns (ff_cold), so the wake row is met. Band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
    * - F4
      - Leaf schematics were typed out from SPICE device lists.
      - serious
@@ -351,14 +353,14 @@ of CI.
        100 mVpp and falls by at most 2%. A dead point fails the coverage
        figure.
      - tuning (dead_points)
-     - CI, tuning (commit 87ff32b): 9 dead points at ss_cold and 8 at ss_hot (codes 11 to 15 towards Vctrl 0.9 V below 100 mVpp), which refuse the coverage figure. 0 at tt and ff_cold.
+     - CI, tuning: 9 dead points at ss_cold and 8 at ss_hot (codes 11 to 15 towards Vctrl 0.9 V below 100 mVpp), which refuse the coverage figure. 0 at tt and ff_cold.
    * - F6
      - The stand-in moved the tuning room and hid a 1.44% band step.
      - moderate
      - Rows judged on the real path. Band unit and varactor resized (section
        3).
      - tuning
-     - CI, tuning on the extracted core: band step 0.93% (tt) and 0.86% (ff_cold), room above 2.39% and 2.51%, room below 0.97% and 1.13% (missed). ss_cold and ss_hot refused by dead points.
+     - CI, tuning on the extracted core: band step 0.926% (tt) and 0.856% (ff_cold), room above 2.39% and 2.48%, room below 0.98% and 1.19% (missed). ss_cold and ss_hot refused by dead points.
    * - F7
      - vbias drifted off the reference while the core oscillated, and the row
        read a quarter of it.
@@ -367,7 +369,7 @@ of CI.
        30 tank periods, and the row judges that current times the filter
        resistor.
      - swing (vbias_settled_offset_pct)
-     - The filter moved to the replica feed's gate (section 5), and the row now judges the gate current times the output resistance of the gate bias, which the swing bench finds from two operating points. CI, swing (commit 87ff32b): 9.4 kohm and +0.09% at ss_cold; the other corners are in the README's table. Closed where met.
+     - The filter moved to the replica feed's gate (section 5), and the row now judges the gate current times the output resistance of the gate bias, which the swing bench finds from two operating points. CI, swing: 9.4 kohm and +0.09% at ss_cold; the other corners are in the README's table. Closed where met.
    * - F8
      - Figures did not say which bias fed the bench.
      - minor
@@ -387,7 +389,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - The CI run of commit 87ff32b took about 115 minutes on 8 cores. The chain bench alone takes 48 to 53 CPU-minutes a corner, and its time-out is now 120 minutes, because an earlier run under extra load timed out at 60. Open; the README names the benches that dominate.
+     - The CI run of commit 87ff32b took about 115 minutes on 8 cores, with the chain at 48 to 53 CPU-minutes a corner. In the CI run of commit f9220a2 the chain takes 16 to 20 minutes a corner and .ci/run 118 minutes; tuning, swing and the model benches stay over their budgets (section 7, G6). Open, pending.
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.
@@ -395,7 +397,7 @@ of CI.
      - Row divider_margin at 1.15 times the corner's own highest tank
        frequency, found in the same bench. divider_speed stays.
      - divider
-     - Two more latch sizings met the headroom row but lost the division at tt's margin frequency and were not taken (lo10g design failures, 3.7). CI, chain (commit 87ff32b): no division at band 8 at ss_cold (318 mVpp) and ss_hot (ratio 431.7). Open, pending.
+     - Two more latch sizings met the headroom row but lost the division at tt's margin frequency and were not taken (lo10g design failures, 3.7). CI, chain: no divided edge at band 8 at ss_cold (315 mVpp) and no steady divided clock at ss_hot (412 mVpp). Open, pending.
 
 5. Plan change: filter on the replica mirror gate
 =================================================
@@ -487,9 +489,11 @@ below. The ref_start figures of the fixes come from the schematic.
      - serious
      - The dummy of the switch was sized on the ref_start bench, against an
        operating point with en held high, to 1.5 um.
-     - Open at ss_cold. 300 ns after en vbias is within 0.1% of its
-       operating point at tt, ss_hot and ff_cold, and 1.2% low at ss_cold,
-       where vp lags by 3 mV when the bypass ends.
+     - Open at ss_cold. The 20 ns error is -0.74% there, where vp lags by
+       about 3 mV when the bypass ends (row vbias_wake_settling, pending),
+       and +0.31% or less at the other corners. The settled offset while
+       the core oscillates is -0.08 to +0.09% at every corner (row
+       vbias_end_settling, swing).
    * - B2
      - The en pull-up on vpf leaks 1.4 nA into 5 Mohm at ff, 1.08 V and 85 C,
        so vbias sits 3.6% low (sim).
@@ -619,3 +623,87 @@ band sits at 8.95 to 10.11 GHz, so the top of the 9.6 to 10.4 GHz range is at
 risk there; the tuning bench was not run at the crossings. Neither has a row
 of its own yet. Both, and the lost margin division at ff_hot_lowv, stand in
 ``signoff/pending`` under keys of the project's own.
+
+7. Review of the second landing
+===============================
+
+The second landing was read again as netlists, benches, model, logic and
+documents, and its CI was repeated on a clean clone. Findings G1, G2, G5, G8
+to G11, G14 and G15 change the bias, the buffer, the phase-noise estimate and
+the tuning plan, and are still open. The table gives the findings taken up
+with the CI and model changes, the test or run that covers each, and its
+result. Runs marked CI come from
+the CI run of commit f9220a2 on a clean clone, with the core extracted from its
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 25 17 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - G3
+     - The cocotb oscillator gave div_clk edges at every code, while the
+       model at ss_cold and ss_hot is below 400 mVpp from code 7 up and does
+       not grow from code 14 up, so calibration passed at ss on edges the
+       macro would not make.
+     - serious
+     - The model oscillator gives no edge at a code whose growth rate is not
+       positive or whose swing at the buffer input is below 400 mVpp. The
+       expected outcomes of the logic bench walk the search, in which a dead
+       code counts 0.
+     - logic_bench directed cases dead_from_8_swing and dead_from_8_growth
+       (first trial code dead); calibration rows at every corner
+     - CI: logic_bench 55 cases, 0 failures, and both dead-first-trial cases settle on band 7. calibration reads 0 counts at code 8 at ss_cold and ss_hot and settles on band 1 (contain margin 124.4 and 128.9 MHz), band 5 at tt and band 10 at ff_cold. Closed.
+   * - G4
+     - agreement_sustained repeated the locked agreement row at tt and
+       ff_cold only, so that the model fault would be caught.
+     - moderate
+     - The row is deleted. The fault aims at the locked agreement row and is
+       listed in the pending list until that row passes at every corner.
+     - faults check; pending key lo10g:faults:vco_core_band_bits_swapped
+     - CI: the row is gone. The fault item is listed as lo10g:faults:vco_core_band_bits_swapped, because agreement is refused at ss_cold and ss_hot with the fault or without it. At tt the fault gives 2.92% against 1.5% (signoff sim of the agreement bench on a patched copy). Open until agreement passes at every corner.
+   * - G6
+     - CI took 84 to 101 minutes at the last landings and about 115 on a
+       clean clone, against a landing limit of 120.
+     - serious
+     - The chain run ends 35 ns after its divided clock is steady, the
+       divider bench runs its chain as a circuit apart from its oscillator,
+       and a dead swing case ends at 50 ns. The tuning windows, solver and
+       time step were measured and kept (README, section 2).
+     - the CI log's wall time and each bench's printed CPU time
+     - .ci/run took 118 minutes on a clean clone, against about 115 before. The chain takes 16 to 20 CPU-minutes a corner (48 to 53 before) and the divider 11 to 12 a run (21 to 24). Open: the 60 minutes are not reached, and tuning, swing, divider and the model benches stay over their budgets (pending, keys ci_*).
+   * - G7
+     - Figures without a real run, and documents that disagreed.
+     - minor
+     - Every figure of the README, the datasheet and this review names its
+       run. The model and logic rows now run in CI. Failure note 1.11 says
+       that every CI bench uses the varactor's quasi-static model.
+     - read at review
+     - The README, the datasheet, this review and the pending list quote the CI run of commit f9220a2. Failure note 1.11 is rewritten. Closed at review.
+   * - G12
+     - Cutting the chain alone could not bring CI within 60 minutes.
+     - serious
+     - A core-minute budget per bench (chain 80, tuning 100, divider 100,
+       swing 80, model benches 40, the rest 40), shown against the CI run in
+       the README.
+     - the CI log
+     - CI: chain 74 core-minutes (budget 80), divider 106 (100), tuning 198 (100), swing 115 (80), agreement, calibration and phase_noise 67 (40). Open for all but the chain (pending).
+   * - G13
+     - The dead-band gate compared the model's swing at the buffer input with
+       a need measured per side at the latch clock, and code 15's swing was
+       extrapolated and checked by nothing.
+     - moderate
+     - The threshold is 400 mVpp at the buffer input, the divider's design
+       input. The agreement bench prints the model's swing error at every
+       held-out point that sustains, and the model's swing at those that do
+       not.
+     - unit tests of the model (swing either side of the threshold in both
+       orders, a tank that does not grow, a missing threshold) and of the
+       logic bench's expected band (a dead code at c and at c+1, a dead code
+       0); agreement at every corner
+     - CI: the unit tests pass. The model's swing error at the held-out points that sustain is at most 5.8% at tt and 5.5% at ff_cold, and 18.5% at ss_cold and 10.7% at ss_hot (code 8 at a Vctrl end). At ss_cold and ss_hot code 15 rings down to 35 to 81 mVpp, where the model gives 0 to 21 mVpp, so both call it dead. Closed.

@@ -63,33 +63,36 @@ blocks run on their schematics with the kit's devices. The specification's
 limits are in `signoff/lo10g.limits.toml`, and rows not yet met stand in
 `signoff/pending` with their reasons and best figures.
 
-The table lists every row with the figure that the CI run of commit 87ff32b
+The table lists every row with the figure that the CI run of commit f9220a2
 printed at each corner, on a clean clone. The bench column names the run, and
-the view is the extracted core with schematic blocks around it unless noted.
+the view is the extracted core with schematic blocks around it. The model rows
+(M) come from the same run: the model is fitted to the extracted core's
+transients at that corner, and agreement compares it with the extracted core
+at codes it was not fitted to.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|---|
 | frequency, coverage margin (MHz) | >= 0 | 289.5 | refused, 9 dead points | refused, 8 dead points | 24.1 | tuning | missed at ss_cold and ss_hot |
 | frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 288.6 to 290.2 | | | | tuning | met |
-| wake, band 8 (ns) | <= 150 | 12.1 | 24.6 | 23.6 | 7.4 | chain | met |
+| wake, band 8 (ns) | <= 150 | 12.1 | 24.6 | 23.6 | 7.5 | chain | met |
 | swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 529.1 | band 15 dead (code 0: 930 and 655) | band 15 at 0.9 V dead (77 mVpp at 0.3 V) | 779.0 | swing | missed |
 | wake_all_codes (ns) | <= 150 | 10.1 | band 15 dead | band 15 dead at 0.9 V | 4.5 | swing | missed at ss_cold and ss_hot |
-| power (mW) | < 15 at tt | 14.07 | 7.00 | 9.39 | 19.59 | chain | met |
+| power (mW) | < 15 at tt | 14.04 | 6.93 | 9.37 | 19.61 | chain | met |
 | chain_typical, divide ratio | 31.84 to 32.16 at tt | 32.0000 | | | | chain | met |
-| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no division | 431.7 | 32.0000 | chain | missed at ss_cold and ss_hot |
+| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no divided edge (315 mVpp) | no steady divided clock (412 mVpp) | 32.0000 | chain | missed at ss_cold and ss_hot |
 | reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | reference_startup_mismatch, 10 samples | 0.95 to 1.05 | 1.000 in all | | | | ref_start | met |
 | hold_reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | hold_voltage (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5921 | 0.6091 | ref_start | met |
 | hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6064 | | | | ref_start | met |
 | hold_isolation and hold_isolation_high, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
-| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider (D) | missed at tt, ss_cold, ss_hot |
-| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 32.0000 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | 32.0014 at 12.71 GHz | divider (D) | missed at ss_cold, ss_hot |
-| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9877 to 32.0021 | | | | divider (D) | met |
-| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider (D) | met |
-| headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4 | divider (D) | met |
-| headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider (D) | missed at tt, ss_cold, ss_hot |
-| headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1 | divider (D) | met |
+| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider | missed at tt, ss_cold, ss_hot |
+| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 32.0000 at 12.33 GHz | no division at 12.01 GHz | no division at 11.97 GHz | 32.0014 at 12.71 GHz | divider | missed at ss_cold, ss_hot |
+| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9945 to 34.49 (sample 4) | | | | divider | missed |
+| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider | met |
+| headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4 | divider | met |
+| headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider | missed at tt, ss_cold, ss_hot |
+| headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1 | divider | met |
 | replica_headroom (mV) | >= 50 | 254.2 | 165.3 | 97.6 | 409.5 | tuning | met |
 | band_step (%) | <= 1.2 | 0.926 | refused | refused | 0.856 | tuning | refused at ss_cold and ss_hot |
 | room_above_hold (%) | >= 2 | 2.39 | refused | refused | 2.48 | tuning | refused at ss_cold and ss_hot |
@@ -100,63 +103,110 @@ the view is the extracted core with schematic blocks around it unless noted.
 | calibration_time (us) | <= 10 | 5.707 | 5.707 | 5.707 | 5.707 | calibration (M) | met |
 | calibration_band, contain margin (MHz) | >= 0 | 135.8 (band 5) | 124.4 (band 1) | 128.9 (band 1) | 133.6 (band 10) | calibration (M) | met |
 | agreement, worst of codes 0, 8, 15 (%) | <= 1.5 | 0.42 | refused, code 15 dead (0.84 over the rest) | refused, code 15 dead (0.63 over the rest) | 0.33 | agreement (M) | refused at ss_cold and ss_hot |
-| agreement_sustained, same figure at tt and ff_cold, the model fault's row (%) | <= 1.5 | 0.42 | | | 0.33 | agreement (M) | met |
-| logic_bench, failures of 53 cases | 0 | 0 | | | | logic_bench (M) | met |
+| logic_bench, failures of 55 cases | 0 | 0 | | | | logic_bench (M) | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | logic_reset (M) | met |
-| logic_setup / logic_hold, slow and fast, 5% derate (ns) | >= 0 | +0.507 / +0.122 | | | | logic_flow (M) | met |
-| logic_route, violations | 0 | 0 | | | | logic_flow (M) | met |
+| logic_setup / logic_hold, slow and fast, 5% derate (ns) | >= 0 | +0.507 / +0.122 | | | | logic_flow | met |
+| logic_route, violations | 0 | 0 | | | | logic_flow | met |
 | phase_noise (stretch), Leeson estimate at 1 MHz (dBc/Hz) | <= -105 | -98.3 | -92.7 | -91.4 | -100.5 | phase_noise (M) | missed, gates nothing |
-| band_span, core off (%) | >= 8.33 | 12.04 | 12.76 | 12.69 | 11.27 | core_band (vco_core.toml) | met |
+| band_span, core off (%) | >= 8.33 | 12.04 | 12.76 | 12.68 | 11.27 | core_band (vco_core.toml) | met |
 
-Rows marked (M) come from `signoff sim` runs of their command benches on the
-tree of commit f0ec240, outside CI: calibration, agreement and phase_noise at
-the four corners, the logic benches once. The model rows are the model
-fitted to the extracted core's transients at that corner; agreement compares
-it with the extracted core at codes it was not fitted to.
+The model oscillator of the calibration and logic benches gives no divided
+edge at a code whose model growth rate is not positive or whose model swing at
+the buffer input is below 400 mVpp. At ss_cold and ss_hot that leaves codes 0
+to 6 at the hold voltage, so the first trial, code 8, counts 0 and the search
+settles on band 1. The agreement bench also prints the model's swing error at
+each held-out point that sustains: at most 5.8% at tt and 5.5% at ff_cold, and
+up to 18.5% at ss_cold (code 8, Vctrl 0.9 V).
 
-With mismatch the reference's 20 ns figure spreads from -0.84 to +2.87% over
-the ten samples at tt, because the filtered gate reaches vbias with a gain of
-about 4.5. Only the corner runs are judged by that row.
+With mismatch the reference's 20 ns figure spreads over the ten samples at tt,
+because the filtered gate reaches vbias with a gain of about 4.5. Only the
+corner runs are judged by that row.
 
-The CI run of commit 87ff32b ended in `SIGNOFF FAIL`. Four rows outside the
-pending list had no figure: at ff_cold, and in mismatch sample 4 at tt, the
-divider bench's transients after its 13.4 GHz run failed their operating
-point. The divider bench now reads the circuit afresh before each chain run,
-starts its latches from seeded noise, and carries the whole div32 in its
-oscillator part. The rows marked (D) come from its run on that tree,
-`signoff sim signoff/lo10g.toml divider --corner tt,ss_cold,ss_hot,ff_cold
---samples 5 -j 8`, outside CI. That command also drew samples at the other
-corners, so it was stopped once the corners and four tt samples had ended,
-and tt sample 5 was finished by running its deck from the same run folder
-with ngspice. The CI run of commit 3c59919 printed the same (D) figures and
-ended in `SIGNOFF OPEN`; its other figures equal those of 87ff32b.
+The CI run of commit f9220a2 ended in `SIGNOFF FAIL`, because the row divider_margin_mismatch was not yet in
+`signoff/pending`; every other failed item was, with its reason. The divider bench's chain now runs as a
+circuit of its own (below), so in each mismatch sample its devices take other
+draws of the same seed than before. Sample 4 at tt then no longer divides at
+its margin frequency (34.49), while the five earlier draws gave 31.9877 to
+32.0021. The latch's clock headroom, already pending, is the cause, so the
+miss is listed and the draws are kept.
 
-The CPU time of each bench, one ngspice thread, as printed by the bench itself
-in the CI run of commit 87ff32b, is listed below with the budget that CI plans
-for it.
+### Simulation time
 
-| Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes |
-|---|---|---|---|---|
-| tuning | whole analog path at rest, 48 kicked points | 21 to 24 | 4 corners and 5 samples | 210 |
-| divider | VCO with div32 for f_max, then buffer and divide-by-32 | 21 to 24 (D) | 4 corners and 5 samples | 210 |
-| chain | whole macro with lo_cal co-simulated, 300 ns | 48 to 53 | 4 corners | 210 |
-| swing | whole analog path woken from en, 4 cases | 27 to 40 | 4 corners | 160 |
-| ref_start, hold | bias_ref, bias_filter, vctrl_hold | under 1 | 4 corners, 10 samples | 15 |
-| core_band | drawn core, AC | under 0.1 | 4 corners | 1 |
-| agreement | whole analog path at rest, 21 kicked points | 6.3 to 7.3 (M) | 4 corners | 28 |
-| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 3.5 at tt (M) | 4 corners | 16 |
-| phase_noise | band 8 kicked, drain impedance, `.noise` | 0.4 to 0.5 (M) | 4 corners | 2 |
-| logic_bench, logic_reset | lo_cal in cocotb and Icarus | 0.6 (M) | once | 1 |
-| logic_flow | stock OpenROAD flow, 2 cores | 3.2 (M) | once | 4 |
-| planted faults | agreement at 4 corners, logic_bench, ref_start | | 9 runs | 30 |
+The CPU time of each bench, one ngspice thread, as printed by the bench
+itself in the CI run of commit f9220a2 on a clean clone, is listed below with
+the plan's budget in core-minutes for each CI run. `.ci/run` took 118
+minutes of wall time on 8 cores, against the 60 minutes aimed at, and the
+sign-off's spec stage 95 of them.
 
-The whole CI run took about 115 minutes on 8 cores against the 30 minutes
-aimed at. The chain bench is the longest single run, and tuning and divider
-carry five mismatch samples each. The extracted core (226 devices, every
-varactor and switch finger apart) roughly doubled every bench that holds it.
-Shorter tuning windows, a divider bench that reuses one oscillator run for
-its margin frequency, and a chain run that ends once the divided clock is
-read would cut most of it.
+| Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes | Budget |
+|---|---|---|---|---|---|
+| tuning | whole analog path at rest, 48 kicked points | 20.1 to 25.5 | 4 corners and 5 samples | 198 | 100 |
+| divider | VCO with div32 for f_max, then buffer and divide-by-32 as a circuit apart | 11.4 to 12.3 | 4 corners and 5 samples | 106 | 100 |
+| chain | whole macro with lo_cal co-simulated, until read | 16.3 to 20.4 | 4 corners | 74 | 80, at most 20 a corner |
+| swing | whole analog path woken from en, 4 cases | 22.0 to 33.3 | 4 corners | 115 | 80 |
+| agreement | whole analog path at rest, 21 kicked points | 8.6 to 10.8 | 4 corners | 38 | 40 for these three |
+| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 6.2 to 6.8 | 4 corners | 26 |  |
+| phase_noise | band 8 kicked, drain impedance, `.noise` | 0.6 to 0.8 | 4 corners | 3 |  |
+| ref_start, hold | bias_ref, bias_filter, vctrl_hold | 0.1 to 0.8 | 4 corners, 10 samples of ref_start | 9 | 40 for these and the rest |
+| logic_bench | lo_cal in cocotb and Icarus | 1.2 | once | 1 |  |
+| logic_reset, logic_flow, core_band | Icarus; stock OpenROAD flow; drawn core, AC | not printed | once; once; 4 corners |  |  |
+| planted faults | agreement at 4 corners, logic_bench, ref_start at 4 corners | not printed | stage of 22 minutes |  |  |
+
+The benches that print their CPU time add up to 570 core-minutes.
+
+Tuning, swing, the divider and the model benches stay over their budgets,
+and the chain run at tt took 20.4 minutes against 20 a corner under the
+load of CI (19.3 minutes in a `signoff sim` run beside four other runs). These
+misses are listed in `signoff/pending` under keys of the project's own, with
+the wall time.
+
+Three benches were made cheaper, and each was shown old against new at tt.
+The old figures come from `signoff sim` runs of the unchanged benches of
+commit 3f4140f, the new ones from `signoff sim` runs of the changed benches,
+on the same circuit.
+
+| Bench, figure at tt | Old | New | Moved |
+|---|---|---|---|
+| chain, CPU (min) | 51.5 | 19.3 | |
+| chain, wake (ns) | 12.0705 | 12.0705 | no |
+| chain, divide ratio | 31.99999 | 31.99996 | under its 1e-4 resolution |
+| chain, power (mW) | 14.067 | 14.039 | -0.20% |
+| chain, core current (mA) | 4.0768 | 4.0793 | +0.06% |
+| chain, first steady divided edge (ns) | 23.576 | 23.576 | no |
+| divider, CPU (min) | 21.2 | 11.0 | |
+| divider, 12 of its 13 figures | | | no |
+| divider, tank swing at f_max (mVpp) | 1168.09 | 1167.84 | -0.02% |
+| swing, every figure | | | no, since no case is dead at tt |
+
+The chain run used to last 300 ns. It now stops every 10 ns from 80 ns and,
+once the tank's swing is flat within 1% over 5 ns and two blocks of four
+div_clk periods agree within 0.1%, runs 35 ns more without a stop, over which
+the ratio and the currents are read. The ratio moved by less than its 1e-4
+resolution. The power moved by 0.2%, more than the 0.01 mW to which it is
+printed: the buffer and divider currents still rise with the bias filter's
+3 us settling, by 0.35% between 125 ns and 300 ns, so neither end of the run
+reads a power settled to that resolution. The divider bench's chain runs now
+form a circuit of their own, loaded with `source` from a copy of the deck
+that `benches/divider_chain.sh` writes, so the oscillator run no longer
+carries the chain's devices and the chain runs no longer carry the
+oscillator's. The oscillator's time steps changed slightly, which moved the
+tank swing read at f_max by 0.02%, inside the 0.2% sampling error of a peak
+read at 2 ps steps. A swing case that is still below 10 mVpp and grows by less
+than 1% a nanosecond 45 ns after en now ends as dead at 50 ns instead of
+60 ns, which touches only dead cases.
+
+The tuning bench was left as it was. In hand runs of one kicked point (tt,
+code 0, Vctrl 0.3 V) on commit 3f4140f the point took 2288 time points, set by
+the 2 ps step limit, and device evaluation was 14.2 of its 16.3 s. KLU gave
+the same frequency in the same time, reltol 1e-3 saved 8% and moved the
+frequency by 0.74 MHz, and a 3 ps step limit moved it by 0.21%. Read from the
+waveforms of a tuning run, a read window starting at 2.5 ns instead of 3.0 ns
+moved the frequencies by 0.1 to 1.0 MHz at tt and by 4 to 7.5 MHz at ss_cold,
+where the hold points are still settling. Each of these is more than the
+coverage figure's 0.1 MHz resolution. The model benches fit on the same kicked
+points and were left as they were too. A swing run with reltol 1e-3 lost the
+gate current that the settled-offset row reads (design failures, 4.16), and
+swing checks from 30 ns read it before it settled (4.15).
 
 ## 3. Building and testing
 
