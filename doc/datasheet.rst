@@ -161,7 +161,7 @@ calibration_band (MHz)         >= 0              135.8     124.4     128.9     1
 chosen band                                      5         1         1         10        calibration, model
 agreement (%)                  <= 1.5            0.42      refused   refused   0.33      agreement, model against
                                                                                            extracted core
-phase_noise, estimate (dBc/Hz) <= -105, stretch  -98.3     -92.7     -91.4     -100.5    phase_noise, extracted core
+phase_noise, Leeson (dBc/Hz)   <= -105, stretch  -98.3     -92.7     -91.4     -100.5    phase_noise, extracted core
 =============================  ================  ========  ========  ========  ========  ==========================
 
 "Refused" marks a tuning or agreement figure withheld because some points do
@@ -304,8 +304,8 @@ room_above_hold         2.39% at tt; refused at the slow corners
 room_below_hold         0.98% at tt, 1.19% at ff_cold, against 2%
 chain                   no division at ss_cold and ss_hot
 divider_speed           33.92 at tt, no division at the slow corners
-divider_margin          no division at the slow corners
-divider_margin_mismatch 34.49 in mismatch sample 4 at tt
+divider_margin          no division at the slow corners; 34.49 in mismatch sample
+                        4 at tt (divider_margin_mismatch)
 headroom_latch          11.7, 6.5 and -79.5 mV at tt, ss_cold and ss_hot
 vbias_wake_settling     -0.74% at ss_cold
 agreement               refused at the slow corners (dead code 15); 0.84% over the
