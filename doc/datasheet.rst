@@ -133,7 +133,7 @@ cal_done (search ends at 15)         4.79 us (five measurements)
 =============================
 
 The table gives each row of the specification with its figure at each corner,
-from the CI run of commit f9220a2 on a clean clone: the extracted vco_core with every
+from the CI run of commit 6e6d469 on a clean clone: the extracted vco_core with every
 other block on its schematic, on the real bias path, and the model fitted to
 that circuit at each corner. Figures that miss their limit are pending
 (section 9).
@@ -209,7 +209,7 @@ which the divider is designed. The model oscillator of the calibration and
 logic benches gives no ``div_clk`` edge at any other code, as the transistor
 chain gives none at band 8 at ss_cold.
 
-The fitted parameters of the calibration runs of the CI run of commit f9220a2 are given
+The fitted parameters of the calibration runs of the CI run of commit 6e6d469 are given
 below. They are also
 ``lo10g/model_corners.json``, from which the logic bench draws its corners.
 
@@ -261,7 +261,7 @@ only to hold back ``div_clk`` until the oscillator runs.
 ========
 
 The tuning curves at each corner, from the tuning runs of the CI run of
-commit f9220a2 on the extracted core (hollow points do not sustain their swing):
+commit 6e6d469 on the extracted core (hollow points do not sustain their swing):
 
 .. image:: plots/tuning.png
    :width: 80%

@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The table below lists each fault they showed with
 its failing case, the fix taken into the plan, the test or run that covers it,
 and the result so far. Unless a row names another run, results come from the
-CI run of commit f9220a2 on a clean clone, with the core extracted from its layout and
+CI run of commit 6e6d469 on a clean clone, with the core extracted from its layout and
 the other blocks on their schematics.
 
 .. list-table::
@@ -117,7 +117,7 @@ the other blocks on their schematics.
      - Flow times div_clk at 2.5 ns; analog power summed again to 12.1 mW;
        chain CPU time measured at tt.
      - chain CPU time at tt; the flow script
-     - chain: 20.4 CPU-minutes at tt, against 20 a corner; .ci/run took 118 minutes on 8 cores against 60 (section 7, G6). The flow runs in CI (logic_flow).
+     - chain: at most 17.4 CPU-minutes a corner, against 20; .ci/run took 86 minutes on 8 cores against 60 (section 7, G6). The flow runs in CI (logic_flow).
 
 2. Second review
 ================
@@ -297,7 +297,7 @@ the plan's, with the same ratio and Q.
 
 The first landing was read again on the real bias path. The table gives each
 finding with its failing case, the fix taken and the run that covers it. The
-results name their run. Runs marked CI come from the CI run of commit f9220a2 on a
+results name their run. Runs marked CI come from the CI run of commit 6e6d469 on a
 clean clone, with the core extracted from its layout. Runs marked
 exploration used copies of the benches on the schematic view and are not part
 of CI.
@@ -389,7 +389,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - The CI run of commit 87ff32b took about 115 minutes on 8 cores, with the chain at 48 to 53 CPU-minutes a corner. In the CI run of commit f9220a2 the chain takes 16 to 20 minutes a corner and .ci/run 118 minutes; tuning, swing and the model benches stay over their budgets (section 7, G6). Open, pending.
+     - The CI run of commit 87ff32b took about 115 minutes on 8 cores, with the chain at 48 to 53 CPU-minutes a corner. In the CI run of commit 6e6d469 the chain takes 15.3 to 17.4 minutes a corner and .ci/run 86 minutes; tuning, swing and the model benches stay over their budgets (section 7, G6). Open, pending.
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.
@@ -633,7 +633,7 @@ to G11, G14 and G15 change the bias, the buffer, the phase-noise estimate and
 the tuning plan, and are still open. The table gives the findings taken up
 with the CI and model changes, the test or run that covers each, and its
 result. Runs marked CI come from
-the CI run of commit f9220a2 on a clean clone, with the core extracted from its
+the CI run of commit 6e6d469 on a clean clone, with the core extracted from its
 layout.
 
 .. list-table::
@@ -676,7 +676,7 @@ layout.
        and a dead swing case ends at 50 ns. The tuning windows, solver and
        time step were measured and kept (README, section 2).
      - the CI log's wall time and each bench's printed CPU time
-     - .ci/run took 118 minutes on a clean clone, against about 115 before. The chain takes 16 to 20 CPU-minutes a corner (48 to 53 before) and the divider 11 to 12 a run (21 to 24). Open: the 60 minutes are not reached, and tuning, swing, divider and the model benches stay over their budgets (pending, keys ci_*).
+     - .ci/run took 86 minutes on a clean clone, against about 115 before. The chain takes 15.3 to 17.4 CPU-minutes a corner (48 to 53 before) and the divider 8.3 to 10.2 a run (21 to 24). Open: the 60 minutes are not reached, and tuning, swing and the model benches stay over their budgets (pending, keys ci_*).
    * - G7
      - Figures without a real run, and documents that disagreed.
      - minor
@@ -684,7 +684,7 @@ layout.
        run. The model and logic rows now run in CI. Failure note 1.11 says
        that every CI bench uses the varactor's quasi-static model.
      - read at review
-     - The README, the datasheet, this review and the pending list quote the CI run of commit f9220a2. Failure note 1.11 is rewritten. Closed at review.
+     - The README, the datasheet, this review and the pending list quote the CI run of commit 6e6d469. Failure note 1.11 is rewritten. Closed at review.
    * - G12
      - Cutting the chain alone could not bring CI within 60 minutes.
      - serious
@@ -692,7 +692,7 @@ layout.
        swing 80, model benches 40, the rest 40), shown against the CI run in
        the README.
      - the CI log
-     - CI: chain 74 core-minutes (budget 80), divider 106 (100), tuning 198 (100), swing 115 (80), agreement, calibration and phase_noise 67 (40). Open for all but the chain (pending).
+     - CI: chain 67 core-minutes (budget 80), divider 83 (100), tuning 159 (100), swing 110 (80), agreement, calibration and phase_noise 53 (40). Met for the chain and the divider, open for tuning, swing and the model benches (pending).
    * - G13
      - The dead-band gate compared the model's swing at the buffer input with
        a need measured per side at the latch clock, and code 15's swing was

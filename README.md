@@ -63,8 +63,9 @@ blocks run on their schematics with the kit's devices. The specification's
 limits are in `signoff/lo10g.limits.toml`, and rows not yet met stand in
 `signoff/pending` with their reasons and best figures.
 
-The table lists every row with the figure that the CI run of commit f9220a2
-printed at each corner, on a clean clone. The bench column names the run, and
+The table lists every row with the figure that the CI run of commit 6e6d469
+printed at each corner, on a clean clone. The commits after it change only documents,
+plots and the text of `signoff/pending`. The bench column names the run, and
 the view is the extracted core with schematic blocks around it. The model rows
 (M) come from the same run: the model is fitted to the extracted core's
 transients at that corner, and agreement compares it with the extracted core
@@ -122,8 +123,8 @@ With mismatch the reference's 20 ns figure spreads over the ten samples at tt,
 because the filtered gate reaches vbias with a gain of about 4.5. Only the
 corner runs are judged by that row.
 
-The CI run of commit f9220a2 ended in `SIGNOFF FAIL`, because the row divider_margin_mismatch was not yet in
-`signoff/pending`; every other failed item was, with its reason. The divider bench's chain now runs as a
+The CI run of commit 6e6d469 ended in `SIGNOFF OPEN`, with exit code 0: every failed item is in `signoff/pending`
+with its reason. The divider bench's chain now runs as a
 circuit of its own (below), so in each mismatch sample its devices take other
 draws of the same seed than before. Sample 4 at tt then no longer divides at
 its margin frequency (34.49), while the five earlier draws gave 31.9877 to
@@ -133,32 +134,34 @@ miss is listed and the draws are kept.
 ### Simulation time
 
 The CPU time of each bench, one ngspice thread, as printed by the bench
-itself in the CI run of commit f9220a2 on a clean clone, is listed below with
-the plan's budget in core-minutes for each CI run. `.ci/run` took 118
+itself in the CI run of commit 6e6d469 on a clean clone, is listed below with
+the plan's budget in core-minutes for each CI run. `.ci/run` took 86
 minutes of wall time on 8 cores, against the 60 minutes aimed at, and the
-sign-off's spec stage 95 of them.
+sign-off's spec stage 73 of them.
 
 | Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes | Budget |
 |---|---|---|---|---|---|
-| tuning | whole analog path at rest, 48 kicked points | 20.1 to 25.5 | 4 corners and 5 samples | 198 | 100 |
-| divider | VCO with div32 for f_max, then buffer and divide-by-32 as a circuit apart | 11.4 to 12.3 | 4 corners and 5 samples | 106 | 100 |
-| chain | whole macro with lo_cal co-simulated, until read | 16.3 to 20.4 | 4 corners | 74 | 80, at most 20 a corner |
-| swing | whole analog path woken from en, 4 cases | 22.0 to 33.3 | 4 corners | 115 | 80 |
-| agreement | whole analog path at rest, 21 kicked points | 8.6 to 10.8 | 4 corners | 38 | 40 for these three |
-| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 6.2 to 6.8 | 4 corners | 26 |  |
-| phase_noise | band 8 kicked, drain impedance, `.noise` | 0.6 to 0.8 | 4 corners | 3 |  |
-| ref_start, hold | bias_ref, bias_filter, vctrl_hold | 0.1 to 0.8 | 4 corners, 10 samples of ref_start | 9 | 40 for these and the rest |
-| logic_bench | lo_cal in cocotb and Icarus | 1.2 | once | 1 |  |
+| tuning | whole analog path at rest, 48 kicked points | 15.2 to 22.0 | 4 corners and 5 samples | 159 | 100 |
+| divider | VCO with div32 for f_max, then buffer and divide-by-32 as a circuit apart | 8.3 to 10.2 | 4 corners and 5 samples | 83 | 100 |
+| chain | whole macro with lo_cal co-simulated, until read | 15.3 to 17.4 | 4 corners | 67 | 80, at most 20 a corner |
+| swing | whole analog path woken from en, 4 cases | 23.8 to 34.2 | 4 corners | 110 | 80 |
+| agreement | whole analog path at rest, 21 kicked points | 6.8 to 8.4 | 4 corners | 30 | 40 for these three |
+| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 4.6 to 6.2 | 4 corners | 21 |  |
+| phase_noise | band 8 kicked, drain impedance, `.noise` | 0.4 to 0.6 | 4 corners | 2 |  |
+| ref_start, hold | bias_ref, bias_filter, vctrl_hold | 0.1 to 0.5 | 4 corners, 10 samples of ref_start | 6 | 40 for these and the rest |
+| logic_bench | lo_cal in cocotb and Icarus | 0.8 | once | 1 |  |
 | logic_reset, logic_flow, core_band | Icarus; stock OpenROAD flow; drawn core, AC | not printed | once; once; 4 corners |  |  |
-| planted faults | agreement at 4 corners, logic_bench, ref_start at 4 corners | not printed | stage of 22 minutes |  |  |
+| planted faults | agreement at 4 corners, logic_bench, ref_start at 4 corners | not printed | stage of 12 minutes |  |  |
 
-The benches that print their CPU time add up to 570 core-minutes.
+The benches that print their CPU time add up to 479 core-minutes.
 
-Tuning, swing, the divider and the model benches stay over their budgets,
-and the chain run at tt took 20.4 minutes against 20 a corner under the
-load of CI (19.3 minutes in a `signoff sim` run beside four other runs). These
-misses are listed in `signoff/pending` under keys of the project's own, with
-the wall time.
+The chain and the divider keep to their budgets, and the chain's longest
+corner took 17.4 minutes against 20. Tuning, swing and the model benches
+stay over theirs. These misses are listed in `signoff/pending` under keys of
+the project's own, with the wall time. The CPU time of a run moves by 10 to
+20% with the load of the machine: in the CI run of commit f9220a2, which
+shared the machine with other runs for part of its time, the chain's tt run
+took 20.4 minutes and the divider 106 core-minutes in all.
 
 Three benches were made cheaper, and each was shown old against new at tt.
 The old figures come from `signoff sim` runs of the unchanged benches of
