@@ -285,6 +285,16 @@ and view that showed them.
    cml_buffer, or another latch topology, is the next step. This is still
    open.
 
+3.8 Margin lost in a mismatch sample with new draws
+   Once the divider bench ran its chain as a circuit of its own, the chain's
+   devices took other draws of the same seed in each mismatch sample. In the
+   CI run of commit f9220a2, sample 4 at tt gave a ratio of 34.49 at its
+   margin frequency of 12.33 GHz, where the five earlier draws gave 31.9877
+   to 32.0021. Its latch clock switches keep 18.9 mV above Vdsat, and the
+   samples span -64 to +21 mV, so the weak lock of 3.7 shows with mismatch
+   too. The new draws are kept and the row is listed as pending with the
+   latch headroom.
+
 4. Whole circuit
 ================
 
