@@ -5,7 +5,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot plots logic-bench logic-reset flow
+.PHONY: all netlists rtl chain test check-env clean layout layout-rules layout-plot plots logic-bench logic-reset flow crossings
 .SECONDARY:
 
 all: chain
@@ -79,6 +79,10 @@ test: netlists rtl layout-rules
 	@cat signoff/pending
 	signoff run signoff/vco_core.toml
 	signoff run signoff/lo10g.toml
+
+# Tuning coverage at the fast-hot crossings, run by hand outside CI
+crossings: netlists layout
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build

@@ -26,8 +26,14 @@ echo "winding_q = $&winding_q"
 
 * ---------------------------------------------------------------- sweep
 * Each row of tuning.txt: code, Vctrl (0.6 marks the hold point, where
-* vctrl_hold drives vctrl_int), frequency, and the buffer input swing over the
-* first and the last half nanosecond of the 3 to 4.5 ns read window.
+* vctrl_hold drives vctrl_int), the frequency read over 11 cycles, the buffer
+* input swing over the first and the last half nanosecond of the 3 to 4.5 ns
+* read window, and the effective and limit time step over the 11 cycles.
+* The kicked points run on the trapezoidal method, which adds no damping of its
+* own, and the measurement takes the read frequency back through the method's
+* phase lag at that step. A reset restores the deck's method, so each point
+* sets it again.
+set step_limit = 2e-12
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -67,7 +73,8 @@ foreach bit0 0 1
       alter vhld_src dc = 0
       alter vctrl dc = $control
     end
-    tran 2p 4.5n 0 2p
+    option method=trap
+    tran $step_limit 4.5n 0 $step_limit
     let code = 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
     let tank = v(buf_p) - v(buf_n)
     let edge_a = -1
@@ -80,7 +87,11 @@ foreach bit0 0 1
     meas tran swing_end pp tank from=4n to=4.5n
     if edge_b > edge_a and edge_a > 0 and swing_end > 0
       let freq = 11/(edge_b - edge_a)
-      echo "$&code $control $&freq $&swing_start $&swing_end" >> tuning.txt
+      let last = length(time) - 1
+      let steps = time[1,last] - time[0,last-1]
+      let inside = (time[0,last-1] ge edge_a) * (time[1,last] le edge_b)
+      let step_eff = sqrt(mean(inside*steps^3)/mean(inside*steps))
+      echo "$&code $control $&freq $&swing_start $&swing_end $&step_eff $step_limit" >> tuning.txt
     else
       let count = $failures + 1
       set failures = "$&count"
@@ -133,6 +144,49 @@ foreach bit0 0 1
 end
 end
 end
+end
+
+* ---------------------------------------------------------------- band ends at half the step
+* Code 0 at Vctrl 0.3 V and code 15 at 0.9 V again at 1 ps, so the run shows
+* how far the band ends still move with the step.
+shell rm -f tuning_fine.txt
+set step_limit = 1e-12
+foreach end 0 1
+  let level = $end*$supply
+  set level_end = "$&level"
+  reset
+  alter vband0 dc = $level_end
+  alter vband1 dc = $level_end
+  alter vband2 dc = $level_end
+  alter vband3 dc = $level_end
+  alter vhld_src dc = 0
+  let end_control = 0.3 + 0.6*$end
+  set control_end = "$&end_control"
+  alter vctrl dc = $control_end
+  option method=trap
+  tran $step_limit 4.5n 0 $step_limit
+  let code = 15*$end
+  let tank = v(buf_p) - v(buf_n)
+  let edge_a = -1
+  let edge_b = -1
+  let swing_start = -1
+  let swing_end = -1
+  meas tran edge_a when tank=0 rise=1 from=3n
+  meas tran edge_b when tank=0 rise=12 from=3n
+  meas tran swing_start pp tank from=3n to=3.5n
+  meas tran swing_end pp tank from=4n to=4.5n
+  if edge_b > edge_a and edge_a > 0 and swing_end > 0
+    let freq = 11/(edge_b - edge_a)
+    let last = length(time) - 1
+    let steps = time[1,last] - time[0,last-1]
+    let inside = (time[0,last-1] ge edge_a) * (time[1,last] le edge_b)
+    let step_eff = sqrt(mean(inside*steps^3)/mean(inside*steps))
+    echo "$&code $control_end $&freq $&swing_start $&swing_end $&step_eff $step_limit" >> tuning_fine.txt
+  else
+    let count = $failures + 1
+    set failures = "$&count"
+  end
+  destroy
 end
 
 * ---------------------------------------------------------------- figures

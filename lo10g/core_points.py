@@ -13,11 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lo10g.measure import SUSTAINED_FALL, SUSTAINED_VPP
+from lo10g.measure import SUSTAINED_FALL, SUSTAINED_VPP, MeasureError, tank_frequency
 from lo10g.model import ModelError
 
-ROOT  = Path(__file__).resolve().parent.parent
-MODES = {"low": 0.3, "hold": None, "high": 0.9}
+ROOT       = Path(__file__).resolve().parent.parent
+MODES      = {"low": 0.3, "hold": None, "high": 0.9}
+STEP_LIMIT = 2e-12
 
 
 class SimulationError(Exception):
@@ -56,11 +57,13 @@ def _set_mode(mode):
 
 
 def point_lines(code, mode):
-    """One kicked point: frequency over 11 cycles of the buffer input from 3 ns,
-    swing over the first and last half nanosecond of the read window, and the
-    mean of vctrl_int, which is the hold voltage at a hold point."""
+    """One kicked point on the trapezoidal method: frequency over 11 cycles of
+    the buffer input from 3 ns with the effective time step there, swing over
+    the first and last half nanosecond of the read window, and the mean of
+    vctrl_int, which is the hold voltage at a hold point."""
     return (["reset"] + _set_code(code) + _set_mode(mode) + [
-        "tran 2p 4.5n 0 2p",
+        "option method=trap",
+        f"tran {STEP_LIMIT:g} 4.5n 0 {STEP_LIMIT:g}",
         "let tank = v(buf_p) - v(buf_n)",
         "let edge_a = -1",
         "let edge_b = -1",
@@ -73,10 +76,15 @@ def point_lines(code, mode):
         "meas tran swing_end pp tank from=4n to=4.5n",
         "meas tran control avg v(vctrl_int) from=3n to=4.5n",
         "let freq = -1",
+        "let step_eff = -1",
         "if edge_b > edge_a and edge_a > 0",
         "  let freq = 11/(edge_b - edge_a)",
+        "  let last = length(time) - 1",
+        "  let steps = time[1,last] - time[0,last-1]",
+        "  let inside = (time[0,last-1] ge edge_a) * (time[1,last] le edge_b)",
+        "  let step_eff = sqrt(mean(inside*steps^3)/mean(inside*steps))",
         "end",
-        f'echo "point {code} {mode} $&control $&freq $&swing_start $&swing_end" >> points.txt',
+        f'echo "point {code} {mode} $&control $&freq $&swing_start $&swing_end $&step_eff" >> points.txt',
         "destroy all"])
 
 
@@ -97,6 +105,7 @@ def wake_lines(code):
     with the shortest bypass of 20 ns."""
     supply = os.environ["SIGNOFF_VDD"]
     return (["reset"] + _set_code(code) + _set_mode("hold") + [
+        "option method=gear",
         f"alter @ven_src[pwl] = [ 0 0 1n 0 1.1n {supply} ]",
         f"alter @vbyp_src[pwl] = [ 0 0 1n 0 1.1n {supply} 21n {supply} 21.1n 0 ]",
         "tran 20p 40n 0 20p",
@@ -170,9 +179,9 @@ def read_points(folder):
         if not words:
             continue
         try:
-            if words[0] == "point" and len(words) == 7:
+            if words[0] == "point" and len(words) == 8:
                 code, mode = int(words[1]), words[2]
-                control, freq, swing_start, swing_end = (float(word) for word in words[3:])
+                control, read_hz, swing_start, swing_end, step = (float(word) for word in words[3:])
             elif words[0] == "wake" and len(words) == 3:
                 wake = tuple(float(word) for word in words[1:])
                 continue
@@ -180,9 +189,15 @@ def read_points(folder):
                 raise ValueError
         except ValueError:
             raise SimulationError(f"{path}:{number}: unparsed line: {line.strip()}") from None
-        if mode not in MODES or not all(math.isfinite(value) for value in (control, freq, swing_start, swing_end)):
+        if mode not in MODES or not all(math.isfinite(value) for value in (control, read_hz, swing_start, swing_end, step)):
             raise SimulationError(f"{path}:{number}: unparsed line: {line.strip()}")
-        sustained = freq > 0 and swing_end >= SUSTAINED_VPP and swing_end >= (1 - SUSTAINED_FALL) * swing_start
+        sustained = read_hz > 0 and swing_end >= SUSTAINED_VPP and swing_end >= (1 - SUSTAINED_FALL) * swing_start
+        freq = read_hz
+        if read_hz > 0:
+            try:
+                freq = tank_frequency(read_hz, step, STEP_LIMIT)
+            except MeasureError as error:
+                raise SimulationError(f"{path}:{number}: {error}") from None
         points.append(dict(code=code, mode=mode, vctrl=control, freq=freq, swing=swing_end, sustained=sustained))
     return points, wake
 

@@ -91,6 +91,28 @@ def frequency(edges):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def tank_frequency(read_hz, step_s, limit_s):
+    """Frequency of the circuit whose simulated limit cycle has period
+    1 / read_hz on ngspice's trapezoidal method at the effective step step_s,
+    below the limit limit_s.
+
+    The trapezoidal rule is the bilinear transform: a step h turns the phase
+    of a signal at w by 2 atan(w h / 2) instead of w h, and adds no damping. So
+    every reactance of the circuit, and the tank with them, runs at
+    (2 / h) atan(w h / 2), and the read frequency is taken back through the
+    tangent. The lag of one step goes as h^3, so a window of unequal steps
+    acts as one step of sqrt(sum h^3 / sum h). The tank lags by about
+    (w h)^2 / 12, 0.13% at 10 GHz and 2 ps."""
+    if not all(math.isfinite(value) and value > 0 for value in (read_hz, step_s, limit_s)):
+        raise MeasureError(f"tank period read at {read_hz:g} Hz, step {step_s:g} s, limit {limit_s:g} s")
+    if step_s > limit_s * 1.001:
+        raise MeasureError(f"effective step {step_s:.4g} s in the read window exceeds the limit {limit_s:.4g} s")
+    theta = 2 * math.pi * read_hz * step_s
+    if theta >= math.pi / 2:
+        raise MeasureError(f"{read_hz:g} Hz is not resolved at a step of {step_s:g} s")
+    return math.tan(theta / 2) / (math.pi * step_s)
+
+
 def divide_ratio(tank_edges, divided_edges):
     """Tank cycles between the first and last divided edge over the divided
     periods there. The tank's cycle count is interpolated between its edges, so
@@ -207,22 +229,46 @@ def sustained(swing_start, swing_end):
     return swing_end >= SUSTAINED_VPP and swing_end >= (1 - SUSTAINED_FALL) * swing_start
 
 
+def tuning_points(path):
+    """{(code, vctrl): hz} of the sustained points of a tuning file, with the
+    dead ones described. Each row: code, Vctrl, read frequency, swing at the
+    start and end of the read window, effective step there and the step limit."""
+    points, dead = {}, []
+    for code, vctrl, read_hz, swing_start, swing_end, step, limit in read_columns(path, 7):
+        if read_hz <= 0 or code != int(code) or swing_start < 0 or swing_end < 0:
+            raise MeasureError(f"bad tuning point: {code:g} {vctrl:g} {read_hz:g}")
+        key = (int(code), round(vctrl, 3))
+        if key in points or any(key == (entry[0], entry[1]) for entry in dead):
+            raise MeasureError(f"{path}: code {key[0]} at Vctrl {key[1]:g} V twice")
+        if sustained(swing_start, swing_end):
+            points[key] = tank_frequency(read_hz, step, limit)
+        else:
+            dead.append((key[0], key[1], swing_start, swing_end))
+    return points, dead
+
+
+def step_halving(coarse, fine):
+    """Largest move of a band end, in Hz, between the coarse and fine reads;
+    None where no end sustains in both."""
+    moves = [abs(fine[key] - coarse[key]) for key in fine if key in coarse]
+    return max(moves) if moves else None
+
+
 def tuning_main(folder):
     """Figures of a tuning run. A point that does not sustain its oscillation
     covers nothing: the coverage figure is then withheld, so its row fails, and
     the margin of the live points alone is printed beside it."""
-    rows = read_columns(Path(folder) / "tuning.txt", 5)
-    points, dead = {}, []
-    for code, vctrl, hertz, swing_start, swing_end in rows:
-        if hertz <= 0 or code != int(code) or swing_start < 0 or swing_end < 0:
-            raise MeasureError(f"bad tuning point: {code:g} {vctrl:g} {hertz:g}")
-        key = (int(code), round(vctrl, 3))
-        if sustained(swing_start, swing_end):
-            points[key] = hertz
-        else:
-            dead.append(f"code {key[0]} at Vctrl {key[1]:g} V ({swing_start * 1e3:.3g} to {swing_end * 1e3:.3g} mVpp)")
+    points, dead_rows = tuning_points(Path(folder) / "tuning.txt")
+    ends, _ = tuning_points(Path(folder) / "tuning_fine.txt")
+    dead = [f"code {code} at Vctrl {vctrl:g} V ({start * 1e3:.3g} to {end * 1e3:.3g} mVpp)"
+            for code, vctrl, start, end in dead_rows]
     missing = []
     figures = {"dead_points": len(dead)}
+    halving = step_halving(points, ends)
+    if halving is None:
+        missing.append("step halving: no band end sustains at both steps")
+    else:
+        figures["step_halving_mhz"] = halving / 1e6
     if dead:
         missing.append("coverage: no sustained oscillation at " + ", ".join(dead))
         live_codes = {code for code, _ in points

@@ -14,7 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lo10g.measure import SUSTAINED_FALL, SUSTAINED_VPP
+from lo10g.core_points import STEP_LIMIT
+from lo10g.measure import SUSTAINED_FALL, SUSTAINED_VPP, MeasureError, tank_frequency
 
 BOLTZMANN     = 1.380649e-23
 BAND_CODE     = 8
@@ -324,7 +325,8 @@ def deck_text(root, header, netlist, stdcell, pair):
     ]
     lines += operating_point()
     lines += [
-        "tran 2p 4.5n 0 2p",
+        "option method=trap",
+        f"tran {STEP_LIMIT:g} 4.5n 0 {STEP_LIMIT:g}",
         "let tank = v(buf_p) - v(buf_n)",
         "let drain = v(xvco.d_p) - v(xvco.d_n)",
         "let feed = i(l.xvco.xt1.ld2) - i(l.xvco.xt1.ld1)",
@@ -342,7 +344,13 @@ def deck_text(root, header, netlist, stdcell, pair):
         lines.append(f"let {name} = -1")
     for name, what in measures:
         lines.append(f"meas tran {name} {what}")
-    for name, _ in measures:
+    lines += [
+        "let last = length(time) - 1",
+        "let steps = time[1,last] - time[0,last-1]",
+        "let inside = (time[0,last-1] ge edge_a) * (time[1,last] le edge_b)",
+        "let step_eff = sqrt(mean(inside*steps^3)/mean(inside*steps))",
+    ]
+    for name, _ in measures + [("step_eff", None)]:
         lines.append(f'echo "{name} $&{name}" >> {MEASURES}')
     lines += [
         "let carrier = 10e9",
@@ -354,6 +362,7 @@ def deck_text(root, header, netlist, stdcell, pair):
         "* ---------------------------------------------------------------- core pair at rest",
         "* reset first: an op after the transient starts from its last state",
         "reset",
+        "option method=gear",
     ]
     lines += operating_point()
     lines += [
@@ -451,7 +460,7 @@ def simulate():
     return dict(
         measures=read_measures((folder / MEASURES).read_text(), [
             "edge_a", "edge_b", "swing_start", "swing_end", "drain_pp", "feed_mean", "supply_mean",
-            "feed_op", "gm_p", "gm_n", "gmb_p", "gmb_n", "ids_p", "ids_n"]),
+            "step_eff", "feed_op", "gm_p", "gm_n", "gmb_p", "gmb_n", "ids_p", "ids_n"]),
         impedance=read_impedance((folder / IMPEDANCE).read_text()),
         noise=read_noise((folder / NOISE).read_text()),
         core_devices=[CORE_DEVICE.format(instance=instance) for side in ("p", "n") for instance in pair[side]],
@@ -464,7 +473,10 @@ def estimate(run):
     edge_a, edge_b = measures["edge_a"], measures["edge_b"]
     if not edge_b > edge_a > 0:
         raise PhaseNoiseError("no oscillation edges in the read window")
-    carrier = 11 / (edge_b - edge_a)
+    try:
+        carrier = tank_frequency(11 / (edge_b - edge_a), measures["step_eff"], STEP_LIMIT)
+    except MeasureError as error:
+        raise PhaseNoiseError(str(error)) from None
     swing_start, swing_end = measures["swing_start"], measures["swing_end"]
     if swing_end < SUSTAINED_VPP or swing_end < (1 - SUSTAINED_FALL) * swing_start:
         raise PhaseNoiseError(f"band {BAND_CODE} does not sustain: {swing_start:.4g} then {swing_end:.4g} Vpp")
@@ -497,7 +509,7 @@ def estimate(run):
         ("tank_q_phase", tank["q_phase"], "phase slope of the same impedance"),
         ("tank_peak_ghz", tank["peak_hz"] / 1e9, "peak of the same impedance"),
         ("tank_r_ohm", tank["resistance"], "differential drain resistance at the peak"),
-        ("f0_ghz", carrier / 1e9, "kicked transient, 11 cycles from 3 ns"),
+        ("f0_ghz", carrier / 1e9, "kicked transient, 11 cycles from 3 ns, trapezoidal lag removed"),
         ("swing_vpp", swing_end, "buffer input, differential, 4 to 4.5 ns"),
         ("drain_swing_vpp", measures["drain_pp"], "drains, differential, 4 to 4.5 ns"),
         ("signal_power_mw", signal_power * 1e3, "drain swing in the tank resistance"),

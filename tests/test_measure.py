@@ -212,11 +212,17 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert "no such file" in result.stderr
 
 
-def tuning_file(path, points, swings=None):
+def tuning_file(path, points, swings=None, name="tuning.txt", step=2e-12):
     swings = swings or {}
-    lines = [f"{code} {vctrl} {hertz} " + "{} {}".format(*swings.get((code, vctrl), (0.8, 0.8)))
+    lines = [f"{code} {vctrl} {hertz} " + "{} {} ".format(*swings.get((code, vctrl), (0.8, 0.8))) + f"{step} {step}"
              for (code, vctrl), hertz in points.items()]
-    (path / "tuning.txt").write_text("\n".join(lines) + "\n")
+    (path / name).write_text("\n".join(lines) + "\n")
+
+
+def band_ends(points):
+    top = max(points, key=points.get)
+    bottom = min(points, key=points.get)
+    return {top: points[top], bottom: points[bottom]}
 
 
 def run_command(name, folder, **environment):
@@ -226,11 +232,80 @@ def run_command(name, folder, **environment):
 
 
 def test_command_prints_figures(tmp_path):
-    tuning_file(tmp_path, sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9]))
+    points = sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9])
+    tuning_file(tmp_path, points)
+    tuning_file(tmp_path, band_ends(points), name="tuning_fine.txt", step=1e-12)
     result = run_command("tuning", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "coverage_margin_mhz = " in result.stdout
     assert "dead_points = 0" in result.stdout
+    assert "step_halving_mhz = " in result.stdout
+
+
+def test_command_needs_the_fine_ends(tmp_path):
+    tuning_file(tmp_path, sweep([10.6e9, 10.45e9, 10.3e9]))
+    result = run_command("tuning", tmp_path)
+    assert result.returncode != 0
+    assert "tuning_fine.txt: no such file" in result.stderr
+
+
+# ---------------------------------------------------------------- integrator lag
+def trapezoidal_read(hertz, step):
+    """Frequency that a trapezoidal integration at a fixed step shows for a
+    circuit that runs at hertz."""
+    return 2 * math.atan(math.pi * hertz * step) / (2 * math.pi * step)
+
+
+def test_tank_frequency_undoes_the_trapezoidal_lag():
+    read = trapezoidal_read(9.62e9, 2e-12)
+    assert read == pytest.approx(9.62e9 * (1 - (2 * math.pi * 9.62e9 * 2e-12) ** 2 / 12), rel=1e-5)
+    assert measure.tank_frequency(read, 2e-12, 2e-12) == pytest.approx(9.62e9, rel=1e-12)
+
+
+def test_tank_frequency_scales_with_the_step_squared():
+    lag_2ps = measure.tank_frequency(10e9, 2e-12, 2e-12) / 10e9 - 1
+    lag_1ps = measure.tank_frequency(10e9, 1e-12, 2e-12) / 10e9 - 1
+    assert lag_2ps == pytest.approx((2 * math.pi * 10e9 * 2e-12) ** 2 / 12, rel=1e-2)
+    assert lag_2ps / lag_1ps == pytest.approx(4, rel=1e-2)
+
+
+def test_unequal_steps_act_as_their_cube_mean():
+    steps = [2e-12] * 300 + [1e-12] * 200
+    phase = sum(2 * math.atan(2 * math.pi * 10e9 * step / 2) for step in steps)
+    read = phase / (2 * math.pi * sum(steps))
+    effective = math.sqrt(sum(step ** 3 for step in steps) / sum(steps))
+    assert measure.tank_frequency(read, effective, 2e-12) == pytest.approx(10e9, rel=2e-6)
+    assert abs(measure.tank_frequency(read, 2e-12, 2e-12) / 10e9 - 1) > 2e-4
+
+
+def test_tank_frequency_refuses_a_step_above_its_limit():
+    with pytest.raises(measure.MeasureError, match="exceeds the limit"):
+        measure.tank_frequency(10e9, 2.1e-12, 2e-12)
+
+
+@pytest.mark.parametrize("values", [(0, 2e-12, 2e-12), (-1e10, 2e-12, 2e-12), (math.nan, 2e-12, 2e-12),
+                                    (1e10, 0, 2e-12), (1e10, 2e-12, -1), (1e12, 2e-12, 2e-12)])
+def test_tank_frequency_refuses_bad_input(values):
+    with pytest.raises(measure.MeasureError):
+        measure.tank_frequency(*values)
+
+
+def test_step_halving_takes_the_larger_move_in_both_orders():
+    coarse = {(0, 0.3): 10.5e9, (15, 0.9): 9.5e9}
+    assert measure.step_halving(coarse, {(0, 0.3): 10.5003e9, (15, 0.9): 9.5008e9}) == pytest.approx(0.8e6)
+    assert measure.step_halving(coarse, {(0, 0.3): 10.5008e9, (15, 0.9): 9.4997e9}) == pytest.approx(0.8e6)
+
+
+def test_step_halving_skips_a_dead_end():
+    coarse = {(0, 0.3): 10.5e9}
+    assert measure.step_halving(coarse, {(0, 0.3): 10.5002e9, (15, 0.9): 9.7e9}) == pytest.approx(0.2e6)
+    assert measure.step_halving(coarse, {(15, 0.9): 9.7e9}) is None
+
+
+def test_repeated_point_fails(tmp_path):
+    (tmp_path / "tuning.txt").write_text("0 0.3 1e10 0.8 0.8 2e-12 2e-12\n0 0.3 1.01e10 0.8 0.8 2e-12 2e-12\n")
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.tuning_points(tmp_path / "tuning.txt")
 
 
 # ---------------------------------------------------------------- sustained oscillation
@@ -244,6 +319,7 @@ def test_sustained_needs_the_floor_and_a_flat_envelope():
 def test_ringing_point_withholds_coverage(tmp_path):
     points = sweep([10.6e9, 10.45e9, 10.3e9, 10.15e9, 10.0e9, 9.85e9, 9.7e9])
     tuning_file(tmp_path, points, {(6, 0.3): (0.6, 0.4)})
+    tuning_file(tmp_path, band_ends(points), name="tuning_fine.txt", step=1e-12)
     result = run_command("tuning", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "coverage_margin_mhz" not in result.stdout.replace("coverage_live_margin_mhz", "")

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from lo10g import core_points, model
+from lo10g import core_points, measure, model
 
 SYNTHETIC = model.Params(c_drain=240e-15, c_unit=7.5e-15, c_source=330e-15,
                          c_var=80e-15, v_mid=0.55)
@@ -141,29 +141,31 @@ def test_missing_points_file_fails(tmp_path):
 
 
 def test_garbled_points_file_fails(tmp_path):
-    (tmp_path / "points.txt").write_text("point 8 hold 0.62 9.8e9 0.7\n")
+    (tmp_path / "points.txt").write_text("point 8 hold 0.62 9.8e9 0.7 0.7\n")
     with pytest.raises(core_points.SimulationError, match="unparsed line"):
         core_points.read_points(tmp_path)
 
 
 def test_non_numeric_points_file_fails(tmp_path):
-    (tmp_path / "points.txt").write_text("point 8 hold 0.62 nan 0.7 0.7\n")
+    (tmp_path / "points.txt").write_text("point 8 hold 0.62 nan 0.7 0.7 2e-12\n")
     with pytest.raises(core_points.SimulationError, match="unparsed line"):
         core_points.read_points(tmp_path)
 
 
 def test_dead_point_is_not_sustained(tmp_path):
-    (tmp_path / "points.txt").write_text("point 15 high 0.9 9.2e9 0.09 0.05\n")
+    (tmp_path / "points.txt").write_text("point 15 high 0.9 9.2e9 0.09 0.05 2e-12\n")
     points, _ = core_points.read_points(tmp_path)
     assert not points[0]["sustained"]
 
 
-def test_missing_growth_file_fails(tmp_path):
-    with pytest.raises(core_points.SimulationError, match="no such file"):
-        core_points.growth_rate(tmp_path, 8)
+def test_points_carry_the_integrator_lag(tmp_path):
+    (tmp_path / "points.txt").write_text("point 8 hold 0.62 9.8e9 0.7 0.7 2e-12\n")
+    points, _ = core_points.read_points(tmp_path)
+    assert points[0]["freq"] == pytest.approx(measure.tank_frequency(9.8e9, 2e-12, 2e-12), rel=1e-12)
+    assert points[0]["freq"] > 9.81e9
 
 
-def test_model_file_garbled_fails(tmp_path):
-    (tmp_path / "model.json").write_text("{\"c_drain\": ")
-    with pytest.raises(model.ModelError):
-        model.load(tmp_path / "model.json")
+def test_point_with_a_step_above_its_limit_fails(tmp_path):
+    (tmp_path / "points.txt").write_text("point 8 hold 0.62 9.8e9 0.7 0.7 2.5e-12\n")
+    with pytest.raises(core_points.SimulationError, match="exceeds the limit"):
+        core_points.read_points(tmp_path)

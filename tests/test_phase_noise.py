@@ -226,15 +226,19 @@ def test_command_without_environment_fails_without_figures(tmp_path, monkeypatch
 
 def test_estimate_refuses_a_dying_tank():
     run = dict(measures=dict(edge_a=3e-9, edge_b=4.1e-9, swing_start=0.5, swing_end=0.3, drain_pp=1.0,
-                             feed_mean=3e-3, supply_mean=1.2, feed_op=2.9e-3, ids_p=1.45e-3, ids_n=1.45e-3),
+                             feed_mean=3e-3, supply_mean=1.2, feed_op=2.9e-3, ids_p=1.45e-3, ids_n=1.45e-3,
+                             step_eff=2e-12),
                impedance=[], noise={}, core_devices=CORE, temperature=300.15)
     with pytest.raises(PhaseNoiseError, match="does not sustain"):
         phase_noise.estimate(run)
 
 
 def test_hand_worked_run_from_synthetic_files():
-    measures = dict(edge_a=3e-9, edge_b=3e-9 + 11 / 10e9, swing_start=0.76, swing_end=0.76, drain_pp=2.0,
-                    feed_mean=2.5e-3, supply_mean=1.2, feed_op=2.9e-3, ids_p=1.45e-3, ids_n=1.45e-3)
+    # 11 cycles of a 10 GHz tank as the trapezoidal method shows them at 2 ps
+    read = math.atan(math.pi * 10e9 * 2e-12) / (math.pi * 2e-12)
+    measures = dict(edge_a=3e-9, edge_b=3e-9 + 11 / read, swing_start=0.76, swing_end=0.76, drain_pp=2.0,
+                    feed_mean=2.5e-3, supply_mean=1.2, feed_op=2.9e-3, ids_p=1.45e-3, ids_n=1.45e-3,
+                    step_eff=2e-12)
     noise = phase_noise.read_noise(NOISE_TEXT)
     run = dict(measures=measures, impedance=parallel_rlc(500, 10, 10e9, 7e9, 13e9, 601),
                noise=noise, core_devices=CORE, temperature=300.0)
