@@ -131,6 +131,58 @@ and view that showed them.
    The settled offsets of the swing runs at ss_cold and ss_hot are below
    0.1%.
 
+1.19 Tank frequencies read 0.5% low
+   The tuning, agreement, calibration and phase-noise benches read the tank
+   over 11 cycles on the gear method at a 2 ps step limit, about 50 points a
+   cycle, whose phase lag of about (w h)^2 / 3 put every frequency 0.48 to
+   0.57% low. The band was planned on those figures, and at ff_cold band 15 at
+   Vctrl 0.9 V read 9.5759 GHz against 9.6218 GHz extrapolated from
+   trapezoidal runs at 1 and 0.5 ps. The step had been tried only larger. On
+   the gear method the read window's steps were also cut at large swing (a
+   mean of 1.93 ps at ff_cold, code 0, Vctrl 0.3 V), so no fixed correction
+   held. The kicked points now run on the trapezoidal method, whose steps
+   stayed at the limit and whose lag is the bilinear warping, taken out from
+   the window's effective step. Band 15 at ff_cold then reads 9.6217 GHz at
+   2 ps and 9.6218 GHz at 1 ps, and the tuning bench shows the move of both
+   band ends at half the step (frequency_step).
+
+1.20 Band bottom above 9.6 GHz at the fast corners
+   With the converged reading band 15 at Vctrl 0.9 V ran at 9.6217 GHz at
+   ff_cold, 9.6230 GHz at ff, 1.32 V, 85 C and 9.6051 GHz at 1.08 V, 85 C,
+   while band 0 at 0.3 V held the top by only 34 MHz at ss_hot, so the range
+   had to widen. Candidates were compared in exploration runs of the kicked
+   band ends and of codes 9 to 15 at the slow corners, on extracted copies of
+   the drawn core. A reset in those decks put them back on the gear method, so
+   their frequencies sit about 0.4% below the tuning bench's, and they rank the
+   candidates only.
+
+   - Bank unit 2.8 um alone: band 15 fell 1.5% at ff_cold, but band 0 fell
+     0.7% with it, and 14 points at ss_cold did not sustain 100 mVpp.
+   - Bank unit 2.735 um with C2 at 14 um: C2 alone raised band 0 by 0.5% and
+     left band 15 in place, and with the unit band 15 fell 0.4%, but 10
+     points at each slow corner did not sustain.
+   - Bank unit 2.78 um, switches 15% wider and C2 at 13.5 um: 8 points at
+     each slow corner did not sustain. Drawn with C2 in the room of the old
+     plate (1.21), the tuning bench gave 11.7 MHz of margin at ff_cold and
+     86 MHz at the top at ss_hot.
+
+   The T1 drain halves then went from 363 to 365.3 pH, with Q 10 kept, which
+   moves the whole range down by 0.3%. The tuning bench gives 39.8 MHz at
+   ff_cold and 38.5 and 57.9 MHz at ff, 85 C, 1.32 and 1.08 V, band 0 at
+   10.456 GHz at ss_hot, and 8 and 7 points that do not sustain at ss_cold and
+   ss_hot, against 8 and 8 before (signoff sim of the tuning bench and
+   make crossings, extracted core). The wider switches lower the bank's loss at
+   the high codes, which holds the slow corners' weakest live points, and the
+   smaller C2 gives the varactor more of the source node, which widens each
+   band.
+
+1.21 TopMetal1 too near the bank's MIM
+   With C2 at 13.5 um the script placed the drain spines from the C2 plate,
+   so they moved 1.5 um towards the axis and came 0.44 um from the MIM of the
+   bank's second units, against TopMetal1's 0.6 um (MIM.e, 16 errors). C2 now
+   sits centred in the room of a 15 um plate, which keeps the spines where
+   they were, and the bridge of its bottom plates follows the smaller plate.
+
 2. Bias reference and filter
 ============================
 

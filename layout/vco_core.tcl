@@ -13,10 +13,12 @@ set var_l       0.3
 set var_ng      40
 set var_row_ng  10
 set c1_side     16.0
-set c2_side     15.0
-set unit_side   2.7
+set c2_side     13.5
+# C2 sits in the room of a 15 um plate, so the spines keep clear of the bank
+set c2_room     15.0
+set unit_side   2.78
 set trim_side   1.15
-set switch_w    {5.5 11.0 22.0 44.0}
+set switch_w    {6.3 12.6 25.2 50.4}
 set switch_ng   {2 4 8 16}
 set switch_l    0.13
 set bias_w      0.5
@@ -127,7 +129,8 @@ foreach side {-1 1} {
 # Per side: a TopMetal1 drain spine and a Metal4 source spine between the
 # core and C1, varactor and C2 near the axis, C1 outside.
 set c1_box   [expr {$c1_side + 1.2}]
-set c2_box   [expr {$c2_side + 1.2}]
+set c2_box   [expr {$c2_room + 1.2}]
+set c2_plate [expr {$c2_side + 1.2}]
 # The varactor is folded into rows of var_row_ng fingers.
 set var_y    -5.0
 set var_half [expr {$var_row_ng * ($var_l + 0.38) / 2.0 + 0.15}]
@@ -140,7 +143,7 @@ for {set k 0} {$k < $var_ng / $var_row_ng} {incr k} {
 set var_low  [lindex $var_rows end]
 set c2_x     [expr {1.6 + $c2_box / 2.0}]
 set c2_y     [expr {$var_low - 3.1 - $c2_box / 2.0}]
-set spine_d  [expr {$c2_x + $c2_side / 2.0 + 2.3}]
+set spine_d  [expr {$c2_x + $c2_room / 2.0 + 2.3}]
 set spine_s  [expr {$spine_d + 1.2}]
 set c1_in    [expr {$spine_s + 1.7}]
 set c1_x     [expr {$c1_in + $c1_box / 2.0}]
@@ -206,7 +209,7 @@ set rcf_y   [expr {$rcf_top - $rcf_l / 4.0 - 0.28}]
 foreach side {-1 1} name {xrcfa xrcfb} {
     place $name [m $side 0.6] $rcf_y sg13g2::rhigh w $bias_w l [expr {$rcf_l / 2.0}] guard 0 bar 0 vias 0
 }
-rect metal5 [expr {-$c2_x+$c2_box/2.0-0.1}] [expr {$rcf_top-0.5}] [expr {$c2_x-$c2_box/2.0+0.1}] [expr {$rcf_top+0.5}]
+rect metal5 [expr {-$c2_x+$c2_plate/2.0-0.1}] [expr {$rcf_top-0.5}] [expr {$c2_x-$c2_plate/2.0+0.1}] [expr {$rcf_top+0.5}]
 stack -0.6 $rcf_top 1 5
 set rcf_bottom [expr {$rcf_y - $rcf_l / 4.0 - 0.28}]
 rect metal1 -0.83 [expr {$rcf_bottom-0.08}] 0.83 [expr {$rcf_bottom+0.08}]

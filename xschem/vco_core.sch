@@ -116,11 +116,11 @@ N 800 -1100 800 -860 {lab=d_n}
 N 800 -860 800 -620 {lab=d_n}
 N 800 -620 800 -360 {lab=d_n}
 T {bit 3} -1000 -1370 0 0 0.3 0.3 {}
-T {CB3P 11 fF units, about 0.8% band step on the drawn core} -830 -1335 0 1 0.2 0.2 {}
+T {CB3P 12 fF units, about 1.0% band step on the drawn core} -830 -1335 0 1 0.2 0.2 {}
 T {CB3PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -1305 0 1 0.2 0.2 {}
 N -800 -1340 -760 -1340 {lab=d_p}
 N -760 -1340 -620 -1340 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -1310 0 0 {name=CB3P[7:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -1310 0 0 {name=CB3P[7:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -1310 0 0 {name=CB3PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -1280 -620 -1280 {lab=x3_p}
 N -620 -1280 -500 -1280 {lab=x3_p}
@@ -135,15 +135,15 @@ C {sg13g2_pr/rhigh.sym} -440 -1250 0 0 {name=RD3P model=rhigh w=0.5u l=20u b=0 m
 N -440 -1220 -440 -1200 {lab=vss}
 C {lab_pin.sym} -440 -1200 3 0 {name=l15 sig_type=std_logic lab=vss}
 T {RU3P, RD3P 60 kohm, half of vdd on the open switch nodes} -340 -1268 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1300 3 1 {name=S3 model=sg13_lv_nmos w=44u l=0.13u ng=16 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1300 3 1 {name=S3 model=sg13_lv_nmos w=50.4u l=0.13u ng=16 m=1 spiceprefix=X}
 N 0 -1320 0 -1360 {lab=b3}
 C {lab_pin.sym} 0 -1360 1 0 {name=l16 sig_type=std_logic lab=b3}
 N 0 -1280 0 -1240 {lab=vss}
 C {lab_pin.sym} 0 -1240 3 0 {name=l17 sig_type=std_logic lab=vss}
-T {S3 15 ohm on, Q about 30 with its 8 unit pairs} 0 -1195 0 0 0.2 0.2 {hcenter=true}
+T {S3 13 ohm on, Q about 25 with its 8 unit pairs} 0 -1195 0 0 0.2 0.2 {hcenter=true}
 N 800 -1340 760 -1340 {lab=d_n}
 N 760 -1340 620 -1340 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -1310 0 1 {name=CB3N[7:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -1310 0 1 {name=CB3N[7:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -1310 0 1 {name=CB3NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -1280 620 -1280 {lab=x3_n}
 N 620 -1280 500 -1280 {lab=x3_n}
@@ -158,14 +158,14 @@ C {sg13g2_pr/rhigh.sym} 440 -1250 0 1 {name=RD3N model=rhigh w=0.5u l=20u b=0 m=
 N 440 -1220 440 -1200 {lab=vss}
 C {lab_pin.sym} 440 -1200 3 0 {name=l20 sig_type=std_logic lab=vss}
 T {RU3N, RD3N 60 kohm, half of vdd on the open switch nodes} 340 -1268 0 1 0.2 0.2 {}
-T {CB3N 11 fF units, about 0.8% band step on the drawn core} 830 -1335 0 0 0.2 0.2 {}
+T {CB3N 12 fF units, about 1.0% band step on the drawn core} 830 -1335 0 0 0.2 0.2 {}
 T {CB3NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -1305 0 0 0.2 0.2 {}
 T {bit 2} -1000 -1130 0 0 0.3 0.3 {}
-T {CB2P 11 fF units, about 0.8% band step on the drawn core} -830 -1095 0 1 0.2 0.2 {}
+T {CB2P 12 fF units, about 1.0% band step on the drawn core} -830 -1095 0 1 0.2 0.2 {}
 T {CB2PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -1065 0 1 0.2 0.2 {}
 N -800 -1100 -760 -1100 {lab=d_p}
 N -760 -1100 -620 -1100 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -1070 0 0 {name=CB2P[3:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -1070 0 0 {name=CB2P[3:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -1070 0 0 {name=CB2PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -1040 -620 -1040 {lab=x2_p}
 N -620 -1040 -500 -1040 {lab=x2_p}
@@ -180,15 +180,15 @@ C {sg13g2_pr/rhigh.sym} -440 -1010 0 0 {name=RD2P model=rhigh w=0.5u l=20u b=0 m
 N -440 -980 -440 -960 {lab=vss}
 C {lab_pin.sym} -440 -960 3 0 {name=l23 sig_type=std_logic lab=vss}
 T {RU2P, RD2P 60 kohm, half of vdd on the open switch nodes} -340 -1028 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1060 3 1 {name=S2 model=sg13_lv_nmos w=22u l=0.13u ng=8 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1060 3 1 {name=S2 model=sg13_lv_nmos w=25.2u l=0.13u ng=8 m=1 spiceprefix=X}
 N 0 -1080 0 -1120 {lab=b2}
 C {lab_pin.sym} 0 -1120 1 0 {name=l24 sig_type=std_logic lab=b2}
 N 0 -1040 0 -1000 {lab=vss}
 C {lab_pin.sym} 0 -1000 3 0 {name=l25 sig_type=std_logic lab=vss}
-T {S2 30 ohm on, Q about 30 with its 4 unit pairs} 0 -955 0 0 0.2 0.2 {hcenter=true}
+T {S2 26 ohm on, Q about 25 with its 4 unit pairs} 0 -955 0 0 0.2 0.2 {hcenter=true}
 N 800 -1100 760 -1100 {lab=d_n}
 N 760 -1100 620 -1100 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -1070 0 1 {name=CB2N[3:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -1070 0 1 {name=CB2N[3:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -1070 0 1 {name=CB2NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -1040 620 -1040 {lab=x2_n}
 N 620 -1040 500 -1040 {lab=x2_n}
@@ -203,14 +203,14 @@ C {sg13g2_pr/rhigh.sym} 440 -1010 0 1 {name=RD2N model=rhigh w=0.5u l=20u b=0 m=
 N 440 -980 440 -960 {lab=vss}
 C {lab_pin.sym} 440 -960 3 0 {name=l28 sig_type=std_logic lab=vss}
 T {RU2N, RD2N 60 kohm, half of vdd on the open switch nodes} 340 -1028 0 1 0.2 0.2 {}
-T {CB2N 11 fF units, about 0.8% band step on the drawn core} 830 -1095 0 0 0.2 0.2 {}
+T {CB2N 12 fF units, about 1.0% band step on the drawn core} 830 -1095 0 0 0.2 0.2 {}
 T {CB2NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -1065 0 0 0.2 0.2 {}
 T {bit 1} -1000 -890 0 0 0.3 0.3 {}
-T {CB1P 11 fF units, about 0.8% band step on the drawn core} -830 -855 0 1 0.2 0.2 {}
+T {CB1P 12 fF units, about 1.0% band step on the drawn core} -830 -855 0 1 0.2 0.2 {}
 T {CB1PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -825 0 1 0.2 0.2 {}
 N -800 -860 -760 -860 {lab=d_p}
 N -760 -860 -620 -860 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -830 0 0 {name=CB1P[1:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -830 0 0 {name=CB1P[1:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -830 0 0 {name=CB1PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -800 -620 -800 {lab=x1_p}
 N -620 -800 -500 -800 {lab=x1_p}
@@ -225,15 +225,15 @@ C {sg13g2_pr/rhigh.sym} -440 -770 0 0 {name=RD1P model=rhigh w=0.5u l=20u b=0 m=
 N -440 -740 -440 -720 {lab=vss}
 C {lab_pin.sym} -440 -720 3 0 {name=l31 sig_type=std_logic lab=vss}
 T {RU1P, RD1P 60 kohm, half of vdd on the open switch nodes} -340 -788 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -820 3 1 {name=S1 model=sg13_lv_nmos w=11u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -820 3 1 {name=S1 model=sg13_lv_nmos w=12.6u l=0.13u ng=4 m=1 spiceprefix=X}
 N 0 -840 0 -880 {lab=b1}
 C {lab_pin.sym} 0 -880 1 0 {name=l32 sig_type=std_logic lab=b1}
 N 0 -800 0 -760 {lab=vss}
 C {lab_pin.sym} 0 -760 3 0 {name=l33 sig_type=std_logic lab=vss}
-T {S1 60 ohm on, Q about 30 with its 2 unit pairs} 0 -715 0 0 0.2 0.2 {hcenter=true}
+T {S1 52 ohm on, Q about 25 with its 2 unit pairs} 0 -715 0 0 0.2 0.2 {hcenter=true}
 N 800 -860 760 -860 {lab=d_n}
 N 760 -860 620 -860 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -830 0 1 {name=CB1N[1:0] model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -830 0 1 {name=CB1N[1:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -830 0 1 {name=CB1NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -800 620 -800 {lab=x1_n}
 N 620 -800 500 -800 {lab=x1_n}
@@ -248,14 +248,14 @@ C {sg13g2_pr/rhigh.sym} 440 -770 0 1 {name=RD1N model=rhigh w=0.5u l=20u b=0 m=1
 N 440 -740 440 -720 {lab=vss}
 C {lab_pin.sym} 440 -720 3 0 {name=l36 sig_type=std_logic lab=vss}
 T {RU1N, RD1N 60 kohm, half of vdd on the open switch nodes} 340 -788 0 1 0.2 0.2 {}
-T {CB1N 11 fF units, about 0.8% band step on the drawn core} 830 -855 0 0 0.2 0.2 {}
+T {CB1N 12 fF units, about 1.0% band step on the drawn core} 830 -855 0 0 0.2 0.2 {}
 T {CB1NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -825 0 0 0.2 0.2 {}
 T {bit 0} -1000 -650 0 0 0.3 0.3 {}
-T {CB0P 11 fF unit, about 0.8% band step on the drawn core} -830 -615 0 1 0.2 0.2 {}
+T {CB0P 12 fF unit, about 1.0% band step on the drawn core} -830 -615 0 1 0.2 0.2 {}
 T {CB0PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -585 0 1 0.2 0.2 {}
 N -800 -620 -760 -620 {lab=d_p}
 N -760 -620 -620 -620 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -590 0 0 {name=CB0P model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -590 0 0 {name=CB0P model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -590 0 0 {name=CB0PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -560 -620 -560 {lab=x0_p}
 N -620 -560 -500 -560 {lab=x0_p}
@@ -270,15 +270,15 @@ C {sg13g2_pr/rhigh.sym} -440 -530 0 0 {name=RD0P model=rhigh w=0.5u l=20u b=0 m=
 N -440 -500 -440 -480 {lab=vss}
 C {lab_pin.sym} -440 -480 3 0 {name=l39 sig_type=std_logic lab=vss}
 T {RU0P, RD0P 60 kohm, half of vdd on the open switch nodes} -340 -548 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -580 3 1 {name=S0 model=sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -580 3 1 {name=S0 model=sg13_lv_nmos w=6.3u l=0.13u ng=2 m=1 spiceprefix=X}
 N 0 -600 0 -640 {lab=b0}
 C {lab_pin.sym} 0 -640 1 0 {name=l40 sig_type=std_logic lab=b0}
 N 0 -560 0 -520 {lab=vss}
 C {lab_pin.sym} 0 -520 3 0 {name=l41 sig_type=std_logic lab=vss}
-T {S0 120 ohm on, Q about 30 with its 1 unit pair} 0 -475 0 0 0.2 0.2 {hcenter=true}
+T {S0 105 ohm on, Q about 25 with its 1 unit pair} 0 -475 0 0 0.2 0.2 {hcenter=true}
 N 800 -620 760 -620 {lab=d_n}
 N 760 -620 620 -620 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -590 0 1 {name=CB0N model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -590 0 1 {name=CB0N model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -590 0 1 {name=CB0NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -560 620 -560 {lab=x0_n}
 N 620 -560 500 -560 {lab=x0_n}
@@ -293,7 +293,7 @@ C {sg13g2_pr/rhigh.sym} 440 -530 0 1 {name=RD0N model=rhigh w=0.5u l=20u b=0 m=1
 N 440 -500 440 -480 {lab=vss}
 C {lab_pin.sym} 440 -480 3 0 {name=l44 sig_type=std_logic lab=vss}
 T {RU0N, RD0N 60 kohm, half of vdd on the open switch nodes} 340 -548 0 1 0.2 0.2 {}
-T {CB0N 11 fF unit, about 0.8% band step on the drawn core} 830 -615 0 0 0.2 0.2 {}
+T {CB0N 12 fF unit, about 1.0% band step on the drawn core} 830 -615 0 0 0.2 0.2 {}
 T {CB0NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -585 0 0 0.2 0.2 {}
 T {core pair} -1000 -420 0 0 0.4 0.4 {}
 N -1000 -360 -800 -360 {lab=d_p}
@@ -335,13 +335,13 @@ N 1000 -160 460 -160 {lab=s_n}
 N 460 -160 340 -160 {lab=s_n}
 N 340 -160 260 -160 {lab=s_n}
 N 260 -160 130 -160 {lab=s_n}
-T {C2P 340 fF, holds the source divider
-near 0.5 at low vctrl and low band} -300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -130 -130 0 0 {name=C2P model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+T {C2P 276 fF, small beside C1, so the varactor
+holds more of the source node and each band tunes wider} -300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -130 -130 0 0 {name=C2P model=cap_cmim w=13.5u l=13.5u m=1 spiceprefix=X}
 N -130 -100 -130 -80 {lab=cf}
-T {C2N 340 fF, holds the source divider
-near 0.5 at low vctrl and low band} 300 -60 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 130 -130 0 1 {name=C2N model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+T {C2N 276 fF, small beside C1, so the varactor
+holds more of the source node and each band tunes wider} 300 -60 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 130 -130 0 1 {name=C2N model=cap_cmim w=13.5u l=13.5u m=1 spiceprefix=X}
 N 130 -100 130 -80 {lab=cf}
 N -130 -80 -60 -80 {lab=cf}
 N -60 -80 0 -80 {lab=cf}
