@@ -78,7 +78,7 @@ plan change in the design review (section 5).
 Block             Function                                             Budget
 ================  ===================================================  ==========
 vco_core          Colpitts pair, C1, C2, 0.3 um source varactors,      3.0 mA
-                  band bank of 2.78 um units
+                  band bank of 2.76 um units
 bias_ref          beta multiplier, start-up, core replica, wake leg    0.27 mA
 bias_filter       4.6 Mohm rhigh, 0.2 pF on the replica feed's gate,   0
                   bypass, en pull-up
@@ -183,7 +183,7 @@ at tt. The figure of merit is -171.4 dBc/Hz at tt with 4.74 mW of core power.
 ====================
 
 The model in ``lo10g/model.py`` follows the network. The half circuit holds
-the T1 drain winding with half its coupling to its twin (L_eff = 548.0 pH),
+the T1 drain winding with half its coupling to its twin (L_eff = 551.1 pH),
 the drain capacitance, the band bank and C1 (387 fF) in series with the
 source capacitance:
 

@@ -289,7 +289,7 @@ others from hand calculation.
 
 The varactor, band unit and transformer were changed again after the review,
 once the extracted core showed 9% more drain capacitance than the schematic.
-The T1 windings are 365.3 pH (drain halves) and 61.6 pH (gate halves), about
+The T1 windings are 367.4 pH (drain halves) and 61.6 pH (gate halves), about
 0.77 times the plan's, with the same Q.
 
 4. Review of the first landing

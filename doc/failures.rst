@@ -163,16 +163,23 @@ and view that showed them.
      points at each slow corner did not sustain.
    - Bank unit 2.78 um, switches 15% wider and C2 at 13.5 um: 8 points at
      each slow corner did not sustain. Drawn with C2 in the room of the old
-     plate (1.21), the tuning bench gave 11.7 MHz of margin at ff_cold and
-     86 MHz at the top at ss_hot.
+     plate (1.21), and with the T1 drain halves at 365.3 pH to move the range
+     down 0.3%, the tuning bench in the CI run of commit 991644e gave 39.8 MHz
+     at ff_cold and 8 and 7 points without a sustained swing at ss_cold and
+     ss_hot, and make crossings gave 38.5 and 57.9 MHz at ff, 85 C, 1.32 and
+     1.08 V. In the swing bench of that CI run, however, band 15 at Vctrl
+     0.3 V no longer started from noise at ss_hot (8.7 mVpp at 50 ns, where
+     the earlier design reached 77 mVpp).
 
-   The T1 drain halves then went from 363 to 365.3 pH, with Q 10 kept, which
-   moves the whole range down by 0.3%. The tuning bench gives 39.8 MHz at
-   ff_cold and 38.5 and 57.9 MHz at ff, 85 C, 1.32 and 1.08 V, band 0 at
-   10.456 GHz at ss_hot, and 8 and 7 points that do not sustain at ss_cold and
-   ss_hot, against 8 and 8 before (signoff sim of the tuning bench and
-   make crossings, extracted core). The wider switches lower the bank's loss at
-   the high codes, which holds the slow corners' weakest live points, and the
+   The built design has 2.76 um units, the same switches and C2, and T1 drain
+   halves of 367.4 pH, with Q 10 kept, which moves the range down by 0.6%. The
+   tuning bench gives 44.4 MHz at ff_cold and 43.4 and 63.0 MHz at ff, 85 C,
+   1.32 and 1.08 V, band 0 at 10.4345 GHz at ss_hot (10.4337 GHz before), and
+   7 and 6 points without a sustained swing at ss_cold and ss_hot, against 8
+   and 8 before. The swing bench gives 95.8 mVpp for band 15 at 0.3 V at
+   ss_hot (signoff sim of the tuning and swing benches and make crossings,
+   extracted core). The wider switches lower the bank's loss at the high
+   codes, the longer drain winding raises the tank's impedance, and the
    smaller C2 gives the varactor more of the source node, which widens each
    band.
 

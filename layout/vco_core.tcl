@@ -16,7 +16,7 @@ set c1_side     16.0
 set c2_side     13.5
 # C2 sits in the room of a 15 um plate, so the spines keep clear of the bank
 set c2_room     15.0
-set unit_side   2.78
+set unit_side   2.76
 set trim_side   1.15
 set switch_w    {6.3 12.6 25.2 50.4}
 set switch_ng   {2 4 8 16}

@@ -26,8 +26,8 @@ import numpy as np
 
 # ---------------------------------------------------------------- design values
 # Half circuit of the drawn core and T1: one drain winding with half the
-# coupling to its twin (365.3 pH, k = 0.5), and C1 of 387 fF.
-L_EFF_H   = 365.3e-12 * 1.5
+# coupling to its twin (367.4 pH, k = 0.5), and C1 of 387 fF.
+L_EFF_H   = 367.4e-12 * 1.5
 C1_F      = 387e-15
 # Width of the varactor's tanh. Three Vctrl points fix the centre, the span and
 # the offset of C_s, so the width is held at the thin-oxide accumulation

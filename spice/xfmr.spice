@@ -15,10 +15,10 @@
 * drain swing in antiphase (n = 0.41), which keeps the peak Vgd near the
 * stress limit at the fast corner.
 .subckt xfmr_t1 d_p d_n ct_d g_p g_n ct_g
-Ld1 d_p    nd1    365.3p
-Rd1 nd1    ct_d   3.443
-Ld2 ct_d   nd2    365.3p
-Rd2 nd2    d_n    3.443
+Ld1 d_p    nd1    367.4p
+Rd1 nd1    ct_d   3.462
+Ld2 ct_d   nd2    367.4p
+Rd2 nd2    d_n    3.462
 Lg1 ct_g   ng1    61.6p
 Rg1 ng1    g_p    0.581
 Lg2 g_n    ng2    61.6p

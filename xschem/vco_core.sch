@@ -116,11 +116,11 @@ N 800 -1100 800 -860 {lab=d_n}
 N 800 -860 800 -620 {lab=d_n}
 N 800 -620 800 -360 {lab=d_n}
 T {bit 3} -1000 -1370 0 0 0.3 0.3 {}
-T {CB3P 12 fF units, about 1.0% band step on the drawn core} -830 -1335 0 1 0.2 0.2 {}
+T {CB3P 11.9 fF units, about 1.0% band step on the drawn core} -830 -1335 0 1 0.2 0.2 {}
 T {CB3PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -1305 0 1 0.2 0.2 {}
 N -800 -1340 -760 -1340 {lab=d_p}
 N -760 -1340 -620 -1340 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -1310 0 0 {name=CB3P[7:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -1310 0 0 {name=CB3P[7:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -1310 0 0 {name=CB3PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -1280 -620 -1280 {lab=x3_p}
 N -620 -1280 -500 -1280 {lab=x3_p}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 0 -1240 3 0 {name=l17 sig_type=std_logic lab=vss}
 T {S3 13 ohm on, Q about 25 with its 8 unit pairs} 0 -1195 0 0 0.2 0.2 {hcenter=true}
 N 800 -1340 760 -1340 {lab=d_n}
 N 760 -1340 620 -1340 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -1310 0 1 {name=CB3N[7:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -1310 0 1 {name=CB3N[7:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -1310 0 1 {name=CB3NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -1280 620 -1280 {lab=x3_n}
 N 620 -1280 500 -1280 {lab=x3_n}
@@ -158,14 +158,14 @@ C {sg13g2_pr/rhigh.sym} 440 -1250 0 1 {name=RD3N model=rhigh w=0.5u l=20u b=0 m=
 N 440 -1220 440 -1200 {lab=vss}
 C {lab_pin.sym} 440 -1200 3 0 {name=l20 sig_type=std_logic lab=vss}
 T {RU3N, RD3N 60 kohm, half of vdd on the open switch nodes} 340 -1268 0 1 0.2 0.2 {}
-T {CB3N 12 fF units, about 1.0% band step on the drawn core} 830 -1335 0 0 0.2 0.2 {}
+T {CB3N 11.9 fF units, about 1.0% band step on the drawn core} 830 -1335 0 0 0.2 0.2 {}
 T {CB3NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -1305 0 0 0.2 0.2 {}
 T {bit 2} -1000 -1130 0 0 0.3 0.3 {}
-T {CB2P 12 fF units, about 1.0% band step on the drawn core} -830 -1095 0 1 0.2 0.2 {}
+T {CB2P 11.9 fF units, about 1.0% band step on the drawn core} -830 -1095 0 1 0.2 0.2 {}
 T {CB2PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -1065 0 1 0.2 0.2 {}
 N -800 -1100 -760 -1100 {lab=d_p}
 N -760 -1100 -620 -1100 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -1070 0 0 {name=CB2P[3:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -1070 0 0 {name=CB2P[3:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -1070 0 0 {name=CB2PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -1040 -620 -1040 {lab=x2_p}
 N -620 -1040 -500 -1040 {lab=x2_p}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 0 -1000 3 0 {name=l25 sig_type=std_logic lab=vss}
 T {S2 26 ohm on, Q about 25 with its 4 unit pairs} 0 -955 0 0 0.2 0.2 {hcenter=true}
 N 800 -1100 760 -1100 {lab=d_n}
 N 760 -1100 620 -1100 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -1070 0 1 {name=CB2N[3:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -1070 0 1 {name=CB2N[3:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -1070 0 1 {name=CB2NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -1040 620 -1040 {lab=x2_n}
 N 620 -1040 500 -1040 {lab=x2_n}
@@ -203,14 +203,14 @@ C {sg13g2_pr/rhigh.sym} 440 -1010 0 1 {name=RD2N model=rhigh w=0.5u l=20u b=0 m=
 N 440 -980 440 -960 {lab=vss}
 C {lab_pin.sym} 440 -960 3 0 {name=l28 sig_type=std_logic lab=vss}
 T {RU2N, RD2N 60 kohm, half of vdd on the open switch nodes} 340 -1028 0 1 0.2 0.2 {}
-T {CB2N 12 fF units, about 1.0% band step on the drawn core} 830 -1095 0 0 0.2 0.2 {}
+T {CB2N 11.9 fF units, about 1.0% band step on the drawn core} 830 -1095 0 0 0.2 0.2 {}
 T {CB2NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -1065 0 0 0.2 0.2 {}
 T {bit 1} -1000 -890 0 0 0.3 0.3 {}
-T {CB1P 12 fF units, about 1.0% band step on the drawn core} -830 -855 0 1 0.2 0.2 {}
+T {CB1P 11.9 fF units, about 1.0% band step on the drawn core} -830 -855 0 1 0.2 0.2 {}
 T {CB1PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -825 0 1 0.2 0.2 {}
 N -800 -860 -760 -860 {lab=d_p}
 N -760 -860 -620 -860 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -830 0 0 {name=CB1P[1:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -830 0 0 {name=CB1P[1:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -830 0 0 {name=CB1PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -800 -620 -800 {lab=x1_p}
 N -620 -800 -500 -800 {lab=x1_p}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 0 -760 3 0 {name=l33 sig_type=std_logic lab=vss}
 T {S1 52 ohm on, Q about 25 with its 2 unit pairs} 0 -715 0 0 0.2 0.2 {hcenter=true}
 N 800 -860 760 -860 {lab=d_n}
 N 760 -860 620 -860 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -830 0 1 {name=CB1N[1:0] model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -830 0 1 {name=CB1N[1:0] model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -830 0 1 {name=CB1NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -800 620 -800 {lab=x1_n}
 N 620 -800 500 -800 {lab=x1_n}
@@ -248,14 +248,14 @@ C {sg13g2_pr/rhigh.sym} 440 -770 0 1 {name=RD1N model=rhigh w=0.5u l=20u b=0 m=1
 N 440 -740 440 -720 {lab=vss}
 C {lab_pin.sym} 440 -720 3 0 {name=l36 sig_type=std_logic lab=vss}
 T {RU1N, RD1N 60 kohm, half of vdd on the open switch nodes} 340 -788 0 1 0.2 0.2 {}
-T {CB1N 12 fF units, about 1.0% band step on the drawn core} 830 -855 0 0 0.2 0.2 {}
+T {CB1N 11.9 fF units, about 1.0% band step on the drawn core} 830 -855 0 0 0.2 0.2 {}
 T {CB1NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -825 0 0 0.2 0.2 {}
 T {bit 0} -1000 -650 0 0 0.3 0.3 {}
-T {CB0P 12 fF unit, about 1.0% band step on the drawn core} -830 -615 0 1 0.2 0.2 {}
+T {CB0P 11.9 fF unit, about 1.0% band step on the drawn core} -830 -615 0 1 0.2 0.2 {}
 T {CB0PT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} -830 -585 0 1 0.2 0.2 {}
 N -800 -620 -760 -620 {lab=d_p}
 N -760 -620 -620 -620 {lab=d_p}
-C {sg13g2_pr/cap_cmim.sym} -760 -590 0 0 {name=CB0P model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -760 -590 0 0 {name=CB0P model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -590 0 0 {name=CB0PT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N -760 -560 -620 -560 {lab=x0_p}
 N -620 -560 -500 -560 {lab=x0_p}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 0 -520 3 0 {name=l41 sig_type=std_logic lab=vss}
 T {S0 105 ohm on, Q about 25 with its 1 unit pair} 0 -475 0 0 0.2 0.2 {hcenter=true}
 N 800 -620 760 -620 {lab=d_n}
 N 760 -620 620 -620 {lab=d_n}
-C {sg13g2_pr/cap_cmim.sym} 760 -590 0 1 {name=CB0N model=cap_cmim w=2.78u l=2.78u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 -590 0 1 {name=CB0N model=cap_cmim w=2.76u l=2.76u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -590 0 1 {name=CB0NT model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 N 760 -560 620 -560 {lab=x0_n}
 N 620 -560 500 -560 {lab=x0_n}
@@ -293,7 +293,7 @@ C {sg13g2_pr/rhigh.sym} 440 -530 0 1 {name=RD0N model=rhigh w=0.5u l=20u b=0 m=1
 N 440 -500 440 -480 {lab=vss}
 C {lab_pin.sym} 440 -480 3 0 {name=l44 sig_type=std_logic lab=vss}
 T {RU0N, RD0N 60 kohm, half of vdd on the open switch nodes} 340 -548 0 1 0.2 0.2 {}
-T {CB0N 12 fF unit, about 1.0% band step on the drawn core} 830 -615 0 0 0.2 0.2 {}
+T {CB0N 11.9 fF unit, about 1.0% band step on the drawn core} 830 -615 0 0 0.2 0.2 {}
 T {CB0NT 2 fF trim, returns the fixed lift-node parasitic so the bits stay binary} 830 -585 0 0 0.2 0.2 {}
 T {core pair} -1000 -420 0 0 0.4 0.4 {}
 N -1000 -360 -800 -360 {lab=d_p}
