@@ -133,7 +133,7 @@ cal_done (search ends at 15)         4.79 us (five measurements)
 =============================
 
 The table gives each row of the specification with its figure at each corner,
-from the CI run of commit 6e6d469 on a clean clone: the extracted vco_core with every
+from the CI run of commit c654f10 on a clean clone: the extracted vco_core with every
 other block on its schematic, on the real bias path, and the model fitted to
 that circuit at each corner. Figures that miss their limit are pending
 (section 9).
@@ -141,43 +141,46 @@ that circuit at each corner. Figures that miss their limit are pending
 =============================  ================  ========  ========  ========  ========  ==========================
 Row                            Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
 =============================  ================  ========  ========  ========  ========  ==========================
-frequency, margin (MHz)        >= 0              289.5     refused   refused   24.1      tuning, extracted core
-band_step (%)                  <= 1.2            0.926     refused   refused   0.856     tuning, extracted core
-room_above_hold (%)            >= 2              2.39      refused   refused   2.48      tuning, extracted core
-room_below_hold (%)            >= 2              0.98      refused   refused   1.19      tuning, extracted core
-swing, least case (mVpp)       >= 400            529.1     dead      dead      779.0     swing, extracted core
-wake, band 8 (ns)              <= 150            12.1      24.6      23.6      7.5       chain, extracted core
-wake_all_codes (ns)            <= 150            10.1      dead      dead      4.5       swing, extracted core
-power (mW)                     < 15 at tt        14.04     6.93      9.37      19.61     chain, extracted core
+frequency, margin (MHz)        >= 0              337.0     refused   refused   44.4      tuning, extracted core
+frequency_step (MHz)           <= 1              0.020     0.013     0.023     0.113     tuning, extracted core
+band_step (%)                  <= 1.2            0.940     refused   refused   0.859     tuning, extracted core
+room_above_hold (%)            >= 2              2.68      refused   refused   2.78      tuning, extracted core
+room_below_hold (%)            >= 2              1.16      refused   refused   1.38      tuning, extracted core
+swing, least case (mVpp)       >= 400            553.6     dead      dead      811.4     swing, extracted core
+wake, band 8 (ns)              <= 150            11.9      25.3      24.2      7.4       chain, extracted core
+wake_all_codes (ns)            <= 150            9.8       dead      dead      4.5       swing, extracted core
+power (mW)                     < 15 at tt        14.22     6.97      9.42      19.94     chain, extracted core
 chain, divide ratio            31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
 divider_speed, 13.4 GHz        31.84 to 32.16    33.92     none      none      31.9974   divider, schematic
-divider_margin                 31.84 to 32.16    32.0000   none      none      32.0014   divider, schematic
+divider_margin                 31.84 to 32.16    31.9993   none      none      32.0009   divider, schematic
 standby_current (uA)           <= 10             0.266     0.004     0.890     0.253     divider, schematic
 headroom_latch (mV)            >= 50             11.7      6.5       -79.5     113.5     divider, schematic
 hold_voltage (V)               0.58 to 0.62      0.6029    0.6003    0.5921    0.6091    ref_start, schematic
 vbias_wake_settling (%)        -0.5 to 0.5       +0.02     -0.74     +0.10     +0.31     ref_start, schematic
 calibration_time (us)          <= 10             5.707     5.707     5.707     5.707     calibration, model
-calibration_band (MHz)         >= 0              135.8     124.4     128.9     133.6     calibration, model
+calibration_band (MHz)         >= 0              144.6     120.9     124.7     148.9     calibration, model
 chosen band                                      5         1         1         10        calibration, model
-agreement (%)                  <= 1.5            0.42      refused   refused   0.33      agreement, model against
+agreement (%)                  <= 1.5            0.40      refused   refused   0.33      agreement, model against
                                                                                            extracted core
-phase_noise, Leeson (dBc/Hz)   <= -105, stretch  -98.3     -92.7     -91.4     -100.5    phase_noise, extracted core
+phase_noise, Leeson (dBc/Hz)   <= -105, stretch  -98.4     -93.4     -92.3     -100.6    phase_noise, extracted core
 =============================  ================  ========  ========  ========  ========  ==========================
 
 "Refused" marks a tuning or agreement figure withheld because some points do
-not sustain their swing (codes 11 to 15 towards 0.9 V at the slow corners).
-"Dead" marks band 15, which does not start from noise at ss_cold, and at ss_hot
-at 0.9 V. The logic rows are met: ``logic_bench`` reports 0 failures over 55
+not sustain their swing (7 and 6 points of codes 12 to 15 towards 0.9 V at
+ss_cold and ss_hot). "Dead" marks band 15, which does not start from noise at
+ss_cold, and at ss_hot at 0.9 V. Every frequency of a kicked point is read on
+the trapezoidal method at a 2 ps step limit, with the method's phase lag taken
+out, and frequency_step is the move of a band end at half the step. The logic rows are met: ``logic_bench`` reports 0 failures over 55
 cases, ``logic_reset`` 0 unknown outputs, and the routed block has +0.507 ns of
 setup slack, +0.122 ns of hold slack and no route violation at the slow and
 fast corners with a 5% derate.
 
 The phase-noise figure is a Leeson estimate, not a periodic noise analysis. It
 takes the loaded tank Q (8.0 to 8.8) from the drain impedance with the core
-pair's gm removed, the noise factor (2.0 to 2.9) from ``.noise`` at rest, the
+pair's gm removed, the noise factor (2.0 to 2.8) from ``.noise`` at rest, the
 signal power from the kicked swing, and the flicker corner as the core pair's
-own 1/f corner (22 to 26 MHz). Without the flicker term it gives -112.5 dBc/Hz
-at tt. The figure of merit is -171.4 dBc/Hz at tt with 4.74 mW of core power.
+own 1/f corner (22 to 26 MHz). Without the flicker term it gives -112.6 dBc/Hz
+at tt. The figure of merit is -171.4 dBc/Hz at tt with 4.82 mW of core power.
 
 7. Behavioural model
 ====================
@@ -209,7 +212,7 @@ which the divider is designed. The model oscillator of the calibration and
 logic benches gives no ``div_clk`` edge at any other code, as the transistor
 chain gives none at band 8 at ss_cold.
 
-The fitted parameters of the calibration runs of the CI run of commit 6e6d469 are given
+The fitted parameters of the calibration runs of the CI run of commit c654f10 are given
 below. They are also
 ``lo10g/model_corners.json``, from which the logic bench draws its corners.
 
@@ -217,10 +220,10 @@ below. They are also
 Corner     C_d    C_u    C_s0   C_var  v_mid  hold     fit points   bias
            (fF)   (fF)   (fF)   (fF)   (V)    (V)      (error %)    settle (ns)
 =========  =====  =====  =====  =====  =====  =======  ===========  ==========
-tt         252.1  6.92   317.1  71.7   0.578  0.6275   12 (0.20)    2.48
-ss_cold    267.7  7.96   342.3  86.8   0.539  0.6096   9 (0.42)     30.77
-ss_hot     268.1  7.71   343.1  84.8   0.510  0.5993   10 (0.32)    8.26
-ff_cold    237.4  5.95   288.1  62.5   0.604  0.6424   12 (0.15)    1.38
+tt         247.6  6.94   310.8  78.0   0.588  0.6277   12 (0.22)    2.48
+ss_cold    265.3  8.03   323.1  90.8   0.548  0.6103   10 (0.48)    30.77
+ss_hot     265.1  7.85   324.5  90.2   0.512  0.5998   11 (0.39)    8.26
+ff_cold    233.5  5.94   283.2  67.9   0.609  0.6420   12 (0.16)    1.38
 =========  =====  =====  =====  =====  =====  =======  ===========  ==========
 
 The model's frequency error against the transistors at the held-out codes is
@@ -231,27 +234,27 @@ sustain at any of the three points, so its error is not taken.
 =========  ========  ========  =========
 Corner     code 0    code 8    code 15
 =========  ========  ========  =========
-tt         -0.42%    -0.16%    -0.30%
-ss_cold    -0.84%    -0.19%    dead
-ss_hot     -0.63%    -0.15%    dead
-ff_cold    -0.33%    -0.15%    -0.22%
+tt         -0.40%    -0.17%    -0.32%
+ss_cold    -0.89%    -0.16%    dead
+ss_hot     -0.69%    -0.16%    dead
+ff_cold    -0.33%    -0.16%    -0.23%
 =========  ========  ========  =========
 
 The model's swing error at the same points, worst over the three Vctrl points,
 is given below. The amplitude plane is least exact at the Vctrl ends, and at
-ss_cold code 8 at 0.9 V the model gives 18.5% less swing than the transistors.
+ss_hot code 8 at 0.9 V the model gives 9.9% less swing than the transistors.
 
 =========  ========  ========  =========
 Corner     code 0    code 8    code 15
 =========  ========  ========  =========
-tt         -4.5%     -3.3%     -5.8%
-ss_cold    -6.1%     -18.5%    dead
-ss_hot     +6.1%     -10.7%    dead
-ff_cold    -4.0%     +1.9%     -5.5%
+tt         -4.7%     -2.8%     -6.8%
+ss_cold    -9.0%     -9.1%     dead
+ss_hot     +6.9%     -9.9%     dead
+ff_cold    -4.1%     +1.7%     -5.5%
 =========  ========  ========  =========
 
-The model's wake time at code 8 is 7.7, 44.8, 21.6 and 4.6 ns at tt, ss_cold,
-ss_hot and ff_cold, against 12.1, 24.6, 23.6 and 7.5 ns from the chain bench.
+The model's wake time at code 8 is 7.7, 44.6, 21.2 and 4.6 ns at tt, ss_cold,
+ss_hot and ff_cold, against 11.9, 25.3, 24.2 and 7.4 ns from the chain bench.
 The chain starts from a seeded noise current larger than the kT/C level, and
 at ss_cold its tank grows well before ``vbias`` comes within 1% of its rest
 value (30.8 ns), so the model is not a close wake estimate. The calibration bench uses it
@@ -261,7 +264,7 @@ only to hold back ``div_clk`` until the oscillator runs.
 ========
 
 The tuning curves at each corner, from the tuning runs of the CI run of
-commit 6e6d469 on the extracted core (hollow points do not sustain their swing):
+commit c654f10 on the extracted core (hollow points do not sustain their swing):
 
 .. image:: plots/tuning.png
    :width: 80%
@@ -295,22 +298,23 @@ unmet by every CI run.
 ======================  ===========================================================
 Row                     Best figure and cause
 ======================  ===========================================================
-frequency               289.5 MHz at tt; refused at ss_cold and ss_hot, where codes
-                        11 to 15 towards 0.9 V do not sustain
+frequency               44.4 MHz at ff_cold and 337.0 MHz at tt; refused at
+                        ss_cold and ss_hot, where 7 and 6 points of codes 12 to
+                        15 do not sustain
 swing, wake_all_codes   band 15 does not start from noise at ss_cold (1.88 mA of
                         core current), and at ss_hot at 0.9 V
-band_step               0.926% at tt; refused at the slow corners
-room_above_hold         2.39% at tt; refused at the slow corners
-room_below_hold         0.98% at tt, 1.19% at ff_cold, against 2%
+band_step               0.940% at tt; refused at the slow corners
+room_above_hold         2.68% at tt; refused at the slow corners
+room_below_hold         1.16% at tt, 1.38% at ff_cold, against 2%
 chain                   no division at ss_cold and ss_hot
 divider_speed           33.92 at tt, no division at the slow corners
-divider_margin          no division at the slow corners; 34.49 in mismatch sample
+divider_margin          no division at the slow corners; 34.36 in mismatch sample
                         4 at tt (divider_margin_mismatch)
 headroom_latch          11.7, 6.5 and -79.5 mV at tt, ss_cold and ss_hot
 vbias_wake_settling     -0.74% at ss_cold
-agreement               refused at the slow corners (dead code 15); 0.84% over the
+agreement               refused at the slow corners (dead code 15); 0.89% over the
                         points that sustain
-phase_noise (stretch)   -98.3 dBc/Hz at tt, estimate
+phase_noise (stretch)   -98.4 dBc/Hz at tt, estimate
 ======================  ===========================================================
 
 10. Core layout
@@ -319,7 +323,7 @@ phase_noise (stretch)   -98.3 dBc/Hz at tt, estimate
 The core is drawn by one Magic script with the kit's device generators. M1 and
 M2 are interdigitated in one row between dummies, the varactors are folded
 into four rows per side, and the band bank and C2 are mirrored about the axis,
-where the C2 node and its 120 kohm tie run. It measures 8430 um² and passes
+where the C2 node and its 120 kohm tie run. It measures 8452 um² and passes
 the kit's DRC and LVS (``signoff run signoff/vco_core.toml``). The transformers
 stay lumped models outside the drawn core.
 

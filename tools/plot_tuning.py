@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------------
 """Usage: plot_tuning.py SPEC_FOLDER TUNING.png SWING.png
 
-Reads tuning/CORNER/tuning.txt of a signoff run (code, vctrl, frequency, swing
-at the start and end of the read window) at each locked corner, and draws each
-band's frequency and swing at the Vctrl ends and at the hold voltage. Points
-that do not sustain their swing are drawn hollow."""
+Reads tuning/CORNER/tuning.txt of a signoff run (code, vctrl, read frequency,
+swing at the start and end of the read window, effective and limit step) at
+each locked corner, and draws each band's frequency, with the integrator's lag
+taken out as the tuning measurement does, and swing at the Vctrl ends and at
+the hold voltage. Points that do not sustain their swing are drawn hollow."""
 import sys
 from pathlib import Path
 
@@ -31,7 +32,7 @@ def sustained(start, end):
 def draw(folder, out, column, ylabel, limits):
     figure, axes = plt.subplots(2, 2, figsize=(7.2, 5.0), dpi=100, sharex=True, sharey=True)
     for corner, axis in zip(CORNERS, axes.flat):
-        rows = measure.read_columns(Path(folder) / "tuning" / corner / "tuning.txt", 5)
+        rows = measure.read_columns(Path(folder) / "tuning" / corner / "tuning.txt", 7)
         for level, marker, label in LEVELS:
             points = sorted(row for row in rows if abs(row[1] - level) < 1e-3)
             codes = [row[0] for row in points]
@@ -57,7 +58,7 @@ def draw(folder, out, column, ylabel, limits):
 def main(argv):
     if len(argv) != 4:
         sys.exit(__doc__)
-    draw(argv[1], argv[2], lambda row: row[2] / 1e9, "frequency, GHz",
+    draw(argv[1], argv[2], lambda row: measure.tank_frequency(row[2], row[5], row[6]) / 1e9, "frequency, GHz",
          (measure.BAND_LOW_HZ / 1e9, measure.BAND_HIGH_HZ / 1e9))
     draw(argv[1], argv[3], lambda row: row[4], "buffer input swing, Vpp", (0.4,))
 
