@@ -49,7 +49,10 @@ Port                Direction  Function
 ==================  =========  ====================================================
 vdd, vss            supply     1.08 to 1.32 V
 vdd_vco             supply     T1 drain centre tap, same rail as vdd
-en                  in         wake; low turns every bias off and pulls vbias to vss
+en                  in         wake; low turns the reference, buffer and divider
+                               off and pulls vbias to vss. The band bank's lift
+                               dividers still conduct from vdd_vco while en is
+                               low.
 ref_clk             in         50 MHz reference (to lo_cal)
 rst_n               in         logic reset, asynchronous assert
 cal_en              in         1: calibrate after wake; 0: use band_manual
@@ -138,32 +141,32 @@ other block on its schematic, on the real bias path, and the model fitted to
 that circuit at each corner. Figures that miss their limit are pending
 (section 9).
 
-=============================  ================  ========  ========  ========  ========  ==========================
-Row                            Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
-=============================  ================  ========  ========  ========  ========  ==========================
-frequency, margin (MHz)        >= 0              337.0     refused   refused   44.4      tuning, extracted core
-frequency_step (MHz)           <= 1              0.020     0.013     0.023     0.113     tuning, extracted core
-band_step (%)                  <= 1.2            0.940     refused   refused   0.859     tuning, extracted core
-room_above_hold (%)            >= 2              2.68      refused   refused   2.78      tuning, extracted core
-room_below_hold (%)            >= 2              1.16      refused   refused   1.38      tuning, extracted core
-swing, least case (mVpp)       >= 400            553.6     dead      dead      811.4     swing, extracted core
-wake, band 8 (ns)              <= 150            11.9      25.3      24.2      7.4       chain, extracted core
-wake_all_codes (ns)            <= 150            9.8       dead      dead      4.5       swing, extracted core
-power (mW)                     < 15 at tt        14.22     6.97      9.42      19.94     chain, extracted core
-chain, divide ratio            31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
-divider_speed, 13.4 GHz        31.84 to 32.16    33.92     none      none      31.9974   divider, schematic
-divider_margin                 31.84 to 32.16    31.9993   none      none      32.0009   divider, schematic
-standby_current (uA)           <= 10             0.266     0.004     0.890     0.253     divider, schematic
-headroom_latch (mV)            >= 50             11.7      6.5       -79.5     113.5     divider, schematic
-hold_voltage (V)               0.58 to 0.62      0.6029    0.6003    0.5921    0.6091    ref_start, schematic
-vbias_wake_settling (%)        -0.5 to 0.5       +0.02     -0.74     +0.10     +0.31     ref_start, schematic
-calibration_time (us)          <= 10             5.707     5.707     5.707     5.707     calibration, model
-calibration_band (MHz)         >= 0              144.6     120.9     124.7     148.9     calibration, model
-chosen band                                      5         1         1         10        calibration, model
-agreement (%)                  <= 1.5            0.40      refused   refused   0.33      agreement, model against
-                                                                                           extracted core
-phase_noise, Leeson (dBc/Hz)   <= -105, stretch  -98.4     -93.4     -92.3     -100.6    phase_noise, extracted core
-=============================  ================  ========  ========  ========  ========  ==========================
+========================================  ================  ========  ========  ========  ========  ==========================
+Row                                       Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
+========================================  ================  ========  ========  ========  ========  ==========================
+frequency, margin (MHz)                   >= 0              337.0     refused   refused   44.4      tuning, extracted core
+frequency_step (MHz)                      <= 1              0.020     0.013     0.023     0.113     tuning, extracted core
+band_step (%)                             <= 1.2            0.940     refused   refused   0.859     tuning, extracted core
+room_above_hold (%)                       >= 2              2.68      refused   refused   2.78      tuning, extracted core
+room_below_hold (%)                       >= 2              1.16      refused   refused   1.38      tuning, extracted core
+swing, least case (mVpp)                  >= 400            553.6     dead      dead      811.4     swing, extracted core
+wake, band 8 (ns)                         <= 150            11.9      25.3      24.2      7.4       chain, extracted core
+wake_all_codes (ns)                       <= 150            9.8       dead      dead      4.5       swing, extracted core
+power (mW)                                < 15 at tt        14.22     6.97      9.42      19.94     chain, extracted core
+chain, divide ratio                       31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
+divider_speed, 13.4 GHz                   31.84 to 32.16    33.92     none      none      31.9974   divider, schematic
+divider_margin                            31.84 to 32.16    31.9993   none      none      32.0009   divider, schematic
+standby_current, buffer and divider (uA)  <= 10             0.266     0.004     0.890     0.253     divider, schematic
+headroom_latch (mV)                       >= 50             11.7      6.5       -79.5     113.5     divider, schematic
+hold_voltage (V)                          0.58 to 0.62      0.6029    0.6003    0.5921    0.6091    ref_start, schematic
+vbias_wake_settling (%)                   -0.5 to 0.5       +0.02     -0.74     +0.10     +0.31     ref_start, schematic
+calibration_time (us)                     <= 10             5.707     5.707     5.707     5.707     calibration, model
+calibration_band (MHz)                    >= 0              144.6     120.9     124.7     148.9     calibration, model
+chosen band                                                 5         1         1         10        calibration, model
+agreement (%)                             <= 1.5            0.40      refused   refused   0.33      agreement, model against
+                                                                                                      extracted core
+phase_noise, Leeson (dBc/Hz)              <= -105, stretch  -98.4     -93.4     -92.3     -100.6    phase_noise, extracted core
+========================================  ================  ========  ========  ========  ========  ==========================
 
 "Refused" marks a tuning or agreement figure withheld because some points do
 not sustain their swing (7 and 6 points of codes 12 to 15 towards 0.9 V at

@@ -92,7 +92,7 @@ at codes it was not fitted to.
 | divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider | missed at tt, ss_cold, ss_hot |
 | divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9993 at 12.32 GHz | no division at 12.02 GHz | no division at 11.97 GHz | 32.0009 at 12.69 GHz | divider | missed at ss_cold, ss_hot |
 | divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9939 to 34.36 (sample 4) | | | | divider | missed |
-| standby_current (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider | met |
+| standby_current, buffer and divider (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider | met |
 | headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4 | divider | met |
 | headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider | missed at tt, ss_cold, ss_hot |
 | headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1 | divider | met |
