@@ -86,7 +86,8 @@ bias_ref          beta multiplier, start-up, core replica, wake leg    0.27 mA
 bias_filter       4.6 Mohm rhigh, 0.2 pF on the replica feed's gate,   0
                   bypass, en pull-up
 vctrl_hold        0.6 V pnpMPA reference, two transmission gates       0.10 mA
-cml_buffer        AC-coupled tail-less pairs to divider and mixer      2.5 mA
+cml_buffer        AC-coupled pairs to divider and mixer, mixer pair    2.5 mA
+                  on a 100 ohm source resistor
 cml_latch         10 GHz CML latch, AC-coupled clock                   1.25 mA
 cml_latch_half    5 GHz CML latch                                      0.6 mA
 cml_to_cmos       CML to rail-to-rail converter with enable            0.4 mA

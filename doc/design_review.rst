@@ -715,3 +715,10 @@ layout.
        longer T1.
      - frequency, frequency_step, crossings
      - CI: 44.4 MHz at ff_cold.
+   * - H2
+     - Power read only at band 8; the tail-less buffer pairs drew 15.26 mW
+       at code 4, 10.38 GHz, tt.
+     - serious
+     - power_top row; mixer pair on a 100 ohm source resistor.
+     - power_top at tt
+     - CI: pending.

@@ -354,6 +354,35 @@ and view that showed them.
    too. The new draws are kept and the row is listed as pending with the
    latch headroom.
 
+3.9 Power above 15 mW at the top of the band
+   The power row was read only at band 8 and Vctrl 0.6 V (9.84 GHz). At tt
+   the whole macro drew 15.263 mW at code 4 and Vctrl 0.3 V (10.380 GHz,
+   1.09 Vpp at the buffer input), against 14.30 mW at band 8 (0.83 Vpp), in
+   signoff sim of the power_top bench on commit cf9c0de. The buffer's
+   tail-less pairs take the tank swing on AC-coupled gates with a fixed DC
+   bias, so their mean current rises with the swing: 4.53 mA at band 8 and
+   4.93 mA at code 4 in a whole-macro run with the blocks on separate
+   supplies, against 3.53 mA at rest in a run of the buffer alone. The core
+   and the divider rise with the swing too, and the widened band put more
+   swing at the top of the range.
+
+   The first attempt put both pairs on a shared 50 ohm source resistor, with
+   10.8 kohm under the bias diode so that the rest current held. The buffer
+   alone, driven by a sine, then drew 0.29 mA less at 1.09 Vpp and the same
+   divider drive at 400 mVpp, but the bias diode's node rose by about 0.2 V
+   and took it from the bias_ref output mirror: headroom_ref fell from 254.1
+   to 122.1 mV at tt (divider bench, schematic). The slow corners, where the
+   row reads 165.3 and 97.5 mV, were not run, and the attempt was not taken.
+
+   The mixer pair, which drives only the 30 fF mixer load, now sits on a
+   100 ohm common source resistor (RSM) with its gates on the same bias as
+   the divider pair, and its loads are raised from 345 to 553 ohm. Driven by
+   a sine, it draws 0.56 mA at rest and 0.76 mA at 1.09 Vpp, where it drew
+   0.92 and 1.23 mA, and gives 17% less LO swing at 0.83 Vpp. The divider
+   pair is unchanged (divider bench at tt: 33.913 at 13.4 GHz, 31.9994 at
+   the margin frequency). power_top at tt reads 14.628 mW at code 4
+   (10.382 GHz).
+
 4. Whole circuit
 ================
 

@@ -24,12 +24,19 @@ copies, drives two 12u latch
 clocks} 1000 60 0 0 0.2 0.2 {}
 T {R1, R2: 248 ohm, sets the corner
 with 75 fF of clock load} 1260 60 0 0 0.2 0.2 {}
-T {M3, M4: 0.4 mA running, 16 diode
-copies} 1500 60 0 0 0.2 0.2 {}
-T {R3, R4: 345 ohm, 0.12 V drop at the
-mixer pair current} 1740 60 0 0 0.2 0.2 {}
+T {M3, M4: 16 diode copies on RSM,
+0.28 mA each at rest, 0.34 mA
+at band 8} 1500 60 0 0 0.2 0.2 {}
+T {R3, R4: 553 ohm, keep most of the
+LO swing at the lower pair
+current} 1740 60 0 0 0.2 0.2 {}
 T {CW_out_p, CW_out_n: route to the divider} 1980 60 0 0 0.2 0.2 {}
 T {CW_lo_p, CW_lo_n: route to the mixer pins} 2200 60 0 0 0.2 0.2 {}
+T {RSM: 100 ohm common source of the
+mixer pair, 56 mV at rest; the
+rectified current lifts it, so the
+pair draws 0.76 mA at full swing,
+not 1.23 mA} 2440 60 0 0 0.2 0.2 {}
 
 N 2000 -560 2080 -560 {}
 N 2000 -520 2080 -520 {}
@@ -72,7 +79,7 @@ N 1240 -420 1240 -300 {}
 N 1240 -300 1240 -230 {}
 N 1240 -300 1320 -300 {}
 N 1460 -200 1420 -200 {}
-N 1500 -170 1500 0 {}
+N 1500 -170 1500 -130 {}
 N 1500 -200 1540 -200 {}
 N 1540 -200 1540 0 {}
 N 1500 -480 1500 -600 {}
@@ -80,7 +87,7 @@ N 1500 -420 1500 -300 {}
 N 1500 -300 1500 -230 {}
 N 1500 -300 1580 -300 {}
 N 1700 -200 1660 -200 {}
-N 1740 -170 1740 0 {}
+N 1740 -170 1740 -130 {}
 N 1740 -200 1780 -200 {}
 N 1780 -200 1780 0 {}
 N 1740 -480 1740 -600 {}
@@ -103,6 +110,9 @@ N 1500 0 1540 0 {}
 N 1540 0 1740 0 {}
 N 1740 0 1780 0 {}
 N 1780 0 1880 0 {}
+N 1880 0 1960 0 {}
+N 1960 -90 1960 0 {}
+N 1960 -150 1960 -180 {}
 
 C {iopin.sym} 0 -400 0 1 {name=p1 lab=in_p}
 C {iopin.sym} 0 -460 0 1 {name=p2 lab=in_n}
@@ -148,13 +158,17 @@ C {sg13g2_pr/cap_cpara.sym} 1320 -270 0 0 {name=CW_out_p model=cparasitic C=10f 
 C {lab_pin.sym} 1320 -240 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -200 0 0 {name=M3 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -200 0 0 {name=l19 sig_type=std_logic lab=gate_p}
-C {sg13g2_pr/rppd.sym} 1500 -450 0 0 {name=R3 model=rppd w=2u l=2.4u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1500 -450 0 0 {name=R3 model=rppd w=2u l=4u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 1580 -300 0 1 {name=l20 sig_type=std_logic lab=lo_n}
 C {sg13g2_pr/cap_cpara.sym} 1580 -270 0 0 {name=CW_lo_n model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1580 -240 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -200 0 0 {name=M4 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -200 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-C {sg13g2_pr/rppd.sym} 1740 -450 0 0 {name=R4 model=rppd w=2u l=2.4u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1740 -450 0 0 {name=R4 model=rppd w=2u l=4u b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 1820 -300 0 1 {name=l23 sig_type=std_logic lab=lo_p}
 C {sg13g2_pr/cap_cpara.sym} 1820 -270 0 0 {name=CW_lo_p model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1820 -240 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 -130 0 0 {name=l30 sig_type=std_logic lab=src_mix}
+C {lab_pin.sym} 1740 -130 0 0 {name=l31 sig_type=std_logic lab=src_mix}
+C {sg13g2_pr/rppd.sym} 1960 -120 0 0 {name=RSM model=rppd w=2u l=0.5u b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 1960 -180 0 0 {name=l32 sig_type=std_logic lab=src_mix}
