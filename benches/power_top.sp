@@ -63,8 +63,8 @@ set wr_singlescale
 
 * ---------------------------------------------------------------- search of the top code
 * The trapezoidal method adds no damping of its own, so neither the swing nor
-* the supply currents read low. A code is read over 20 tank cycles in the last
-* 2 ns before a stop, once the 2 ns before agree within 0.02%, and is taken
+* the supply currents read low. A code is read over 16 tank cycles in the last
+* 2.2 ns before a stop, once the 2.2 ns before agree within 0.02%, and is taken
 * back through the method's phase lag at the step it used. The search ends at
 * the lowest code that runs at or below 10.4 GHz, the highest tuning point
 * inside the range at Vctrl 0.3 V.
@@ -150,9 +150,10 @@ while searching = 1
 end
 
 * ---------------------------------------------------------------- settle and read
-* The power is read over the last eight div_clk periods once it is within 0.1%
-* of the eight before them and the swing of the last 5 ns is within 1% of the
-* 5 ns before it. The run stops every 10 ns and gives up after ten checks.
+* The power is read over eight div_clk periods that end in the last 7 ns, once
+* it is within 0.1% of the eight before them and the swing of the last 5 ns is
+* within 1% of the 5 ns before it. The run stops every 10 ns and gives up after
+* ten checks.
 let checks = 0
 let settled = 0
 while failed = 0 and settled = 0

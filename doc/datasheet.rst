@@ -137,37 +137,38 @@ cal_done (search ends at 15)         4.79 us (five measurements)
 =============================
 
 The table gives each row of the specification with its figure at each corner,
-from the CI run of commit c654f10 on a clean clone: the extracted vco_core with every
+from the CI run of commit 43bcea0 on a clean clone: the extracted vco_core with every
 other block on its schematic, on the real bias path, and the model fitted to
 that circuit at each corner. Figures that miss their limit are pending
 (section 9).
 
-========================================  ================  ========  ========  ========  ========  ==========================
-Row                                       Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
-========================================  ================  ========  ========  ========  ========  ==========================
-frequency, margin (MHz)                   >= 0              337.0     refused   refused   44.4      tuning, extracted core
-frequency_step (MHz)                      <= 1              0.020     0.013     0.023     0.113     tuning, extracted core
-band_step (%)                             <= 1.2            0.940     refused   refused   0.859     tuning, extracted core
-room_above_hold (%)                       >= 2              2.68      refused   refused   2.78      tuning, extracted core
-room_below_hold (%)                       >= 2              1.16      refused   refused   1.38      tuning, extracted core
-swing, least case (mVpp)                  >= 400            553.6     dead      dead      811.4     swing, extracted core
-wake, band 8 (ns)                         <= 150            11.9      25.3      24.2      7.4       chain, extracted core
-wake_all_codes (ns)                       <= 150            9.8       dead      dead      4.5       swing, extracted core
-power (mW)                                < 15 at tt        14.22     6.97      9.42      19.94     chain, extracted core
-chain, divide ratio                       31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
-divider_speed, 13.4 GHz                   31.84 to 32.16    33.92     none      none      31.9974   divider, schematic
-divider_margin                            31.84 to 32.16    31.9993   none      none      32.0009   divider, schematic
-standby_current, buffer and divider (uA)  <= 10             0.266     0.004     0.890     0.253     divider, schematic
-headroom_latch (mV)                       >= 50             11.7      6.5       -79.5     113.5     divider, schematic
-hold_voltage (V)                          0.58 to 0.62      0.6029    0.6003    0.5921    0.6091    ref_start, schematic
-vbias_wake_settling (%)                   -0.5 to 0.5       +0.02     -0.74     +0.10     +0.31     ref_start, schematic
-calibration_time (us)                     <= 10             5.707     5.707     5.707     5.707     calibration, model
-calibration_band (MHz)                    >= 0              144.6     120.9     124.7     148.9     calibration, model
-chosen band                                                 5         1         1         10        calibration, model
-agreement (%)                             <= 1.5            0.40      refused   refused   0.33      agreement, model against
-                                                                                                      extracted core
-phase_noise, Leeson (dBc/Hz)              <= -105, stretch  -98.4     -93.4     -92.3     -100.6    phase_noise, extracted core
-========================================  ================  ========  ========  ========  ========  ==========================
+===========================================  ================  ========  ========  ========  ========  ==========================
+Row                                          Limit             tt        ss_cold   ss_hot    ff_cold   Bench, view
+===========================================  ================  ========  ========  ========  ========  ==========================
+frequency, margin (MHz)                      >= 0              337.9     refused   refused   43.7      tuning, extracted core
+frequency_step (MHz)                         <= 1              0.018     0.006     0.017     0.040     tuning, extracted core
+band_step (%)                                <= 1.2            0.941     refused   refused   0.860     tuning, extracted core
+room_above_hold (%)                          >= 2              2.68      refused   refused   2.78      tuning, extracted core
+room_below_hold (%)                          >= 2              1.17      refused   refused   1.38      tuning, extracted core
+swing, least case (mVpp)                     >= 400            551.6     dead      dead      808.9     swing, extracted core
+wake, band 8 (ns)                            <= 150            11.9      25.3      24.2      7.3       chain, extracted core
+wake_all_codes (ns)                          <= 150            9.8       dead      dead      4.3       swing, extracted core
+power, band 8, 0.6 V (mW)                    < 15 at tt        13.64     6.70      9.03      19.09     chain, extracted core
+power_top, code 4, 0.3 V, 10.38 GHz (mW)     < 15 at tt        14.63                                   power_top, extracted core
+chain, divide ratio                          31.84 to 32.16    32.0000   none      none      32.0000   chain, extracted core
+divider_speed, 13.4 GHz                      31.84 to 32.16    33.91     none      none      31.9974   divider, schematic
+divider_margin                               31.84 to 32.16    31.9994   none      none      32.0010   divider, schematic
+standby_current, buffer and divider (uA)     <= 10             0.266     0.004     0.890     0.253     divider, schematic
+headroom_latch (mV)                          >= 50             11.7      6.5       -79.5     113.5     divider, schematic
+hold_voltage (V)                             0.58 to 0.62      0.6029    0.6003    0.5921    0.6091    ref_start, schematic
+vbias_wake_settling (%)                      -0.5 to 0.5       +0.02     -0.74     +0.10     +0.31     ref_start, schematic
+calibration_time (us)                        <= 10             5.707     5.707     5.707     5.707     calibration, model
+calibration_band (MHz)                       >= 0              143.6     119.9     123.8     147.9     calibration, model
+chosen band                                                    5         1         1         10        calibration, model
+agreement (%)                                <= 1.5            0.40      refused   refused   0.34      agreement, model against
+                                                                                                         extracted core
+phase_noise, Leeson (dBc/Hz)                 <= -105, stretch  -98.4     -93.4     -92.3     -100.6    phase_noise, extracted core
+===========================================  ================  ========  ========  ========  ========  ==========================
 
 "Refused" marks a tuning or agreement figure withheld because some points do
 not sustain their swing (7 and 6 points of codes 12 to 15 towards 0.9 V at
@@ -216,7 +217,7 @@ which the divider is designed. The model oscillator of the calibration and
 logic benches gives no ``div_clk`` edge at any other code, as the transistor
 chain gives none at band 8 at ss_cold.
 
-The fitted parameters of the calibration runs of the CI run of commit c654f10 are given
+The fitted parameters of the calibration runs of the CI run of commit 43bcea0 are given
 below. They are also
 ``lo10g/model_corners.json``, from which the logic bench draws its corners.
 
@@ -224,10 +225,10 @@ below. They are also
 Corner     C_d    C_u    C_s0   C_var  v_mid  hold     fit points   bias
            (fF)   (fF)   (fF)   (fF)   (V)    (V)      (error %)    settle (ns)
 =========  =====  =====  =====  =====  =====  =======  ===========  ==========
-tt         247.6  6.94   310.8  78.0   0.588  0.6277   12 (0.22)    2.48
-ss_cold    265.3  8.03   323.1  90.8   0.548  0.6103   10 (0.48)    30.77
-ss_hot     265.1  7.85   324.5  90.2   0.512  0.5998   11 (0.39)    8.26
-ff_cold    233.5  5.94   283.2  67.9   0.609  0.6420   12 (0.16)    1.38
+tt         246.9  6.95   312.4  78.5   0.589  0.6277   12 (0.22)    2.48
+ss_cold    265.4  8.03   322.5  90.8   0.548  0.6103   10 (0.48)    30.77
+ss_hot     265.4  7.85   323.2  90.0   0.512  0.5998   11 (0.39)    8.26
+ff_cold    233.4  5.94   283.1  68.0   0.610  0.6420   12 (0.16)    1.38
 =========  =====  =====  =====  =====  =====  =======  ===========  ==========
 
 The model's frequency error against the transistors at the held-out codes is
@@ -239,26 +240,26 @@ sustain at any of the three points, so its error is not taken.
 Corner     code 0    code 8    code 15
 =========  ========  ========  =========
 tt         -0.40%    -0.17%    -0.32%
-ss_cold    -0.89%    -0.16%    dead
+ss_cold    -0.90%    -0.16%    dead
 ss_hot     -0.69%    -0.16%    dead
-ff_cold    -0.33%    -0.16%    -0.23%
+ff_cold    -0.34%    -0.16%    -0.23%
 =========  ========  ========  =========
 
 The model's swing error at the same points, worst over the three Vctrl points,
 is given below. The amplitude plane is least exact at the Vctrl ends, and at
-ss_hot code 8 at 0.9 V the model gives 9.9% less swing than the transistors.
+ss_hot code 8 at 0.9 V the model gives 10.0% less swing than the transistors.
 
 =========  ========  ========  =========
 Corner     code 0    code 8    code 15
 =========  ========  ========  =========
-tt         -4.7%     -2.8%     -6.8%
-ss_cold    -9.0%     -9.1%     dead
-ss_hot     +6.9%     -9.9%     dead
-ff_cold    -4.1%     +1.7%     -5.5%
+tt         -4.7%     -2.9%     -6.9%
+ss_cold    -8.9%     -9.3%     dead
+ss_hot     +6.9%     -10.0%    dead
+ff_cold    -4.0%     +1.7%     -5.5%
 =========  ========  ========  =========
 
 The model's wake time at code 8 is 7.7, 44.6, 21.2 and 4.6 ns at tt, ss_cold,
-ss_hot and ff_cold, against 11.9, 25.3, 24.2 and 7.4 ns from the chain bench.
+ss_hot and ff_cold, against 11.9, 25.3, 24.2 and 7.3 ns from the chain bench.
 The chain starts from a seeded noise current larger than the kT/C level, and
 at ss_cold its tank grows well before ``vbias`` comes within 1% of its rest
 value (30.8 ns), so the model is not a close wake estimate. The calibration bench uses it
@@ -268,7 +269,7 @@ only to hold back ``div_clk`` until the oscillator runs.
 ========
 
 The tuning curves at each corner, from the tuning runs of the CI run of
-commit c654f10 on the extracted core (hollow points do not sustain their swing):
+commit 43bcea0 on the extracted core (hollow points do not sustain their swing):
 
 .. image:: plots/tuning.png
    :width: 80%
@@ -302,21 +303,21 @@ unmet by every CI run.
 ======================  ===========================================================
 Row                     Best figure and cause
 ======================  ===========================================================
-frequency               44.4 MHz at ff_cold and 337.0 MHz at tt; refused at
+frequency               43.7 MHz at ff_cold and 337.9 MHz at tt; refused at
                         ss_cold and ss_hot, where 7 and 6 points of codes 12 to
                         15 do not sustain
 swing, wake_all_codes   band 15 does not start from noise at ss_cold (1.88 mA of
                         core current), and at ss_hot at 0.9 V
-band_step               0.940% at tt; refused at the slow corners
+band_step               0.941% at tt; refused at the slow corners
 room_above_hold         2.68% at tt; refused at the slow corners
-room_below_hold         1.16% at tt, 1.38% at ff_cold, against 2%
+room_below_hold         1.17% at tt, 1.38% at ff_cold, against 2%
 chain                   no division at ss_cold and ss_hot
-divider_speed           33.92 at tt, no division at the slow corners
-divider_margin          no division at the slow corners; 34.36 in mismatch sample
-                        4 at tt (divider_margin_mismatch)
+divider_speed           33.91 at tt, no division at the slow corners
+divider_margin          no division at the slow corners; 32.2843 in mismatch
+                        sample 4 at tt (divider_margin_mismatch)
 headroom_latch          11.7, 6.5 and -79.5 mV at tt, ss_cold and ss_hot
 vbias_wake_settling     -0.74% at ss_cold
-agreement               refused at the slow corners (dead code 15); 0.89% over the
+agreement               refused at the slow corners (dead code 15); 0.90% over the
                         points that sustain
 phase_noise (stretch)   -98.4 dBc/Hz at tt, estimate
 ======================  ===========================================================

@@ -13,7 +13,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The table below lists each fault they showed with
 its failing case, the fix taken into the plan, the test or run that covers it,
 and the result so far. Unless a row names another run, results come from the
-CI run of commit c654f10 on a clean clone, with the core extracted from its layout and
+CI run of commit 43bcea0 on a clean clone, with the core extracted from its layout and
 the other blocks on their schematics.
 
 .. list-table::
@@ -35,7 +35,7 @@ the other blocks on their schematics.
        vbias pulled to VSS when en falls.
      - ref_start (vbias error 20 ns after en), chain (vbias error and
        amplitude drift at the end)
-     - ref_start: vbias error 20 ns after en +0.02% (tt), -0.74% (ss_cold, missed, pending), +0.10% (ss_hot), +0.31% (ff_cold). swing: settled vbias offset -0.14 to +0.07% at every corner (row vbias_end_settling, met). chain: wake 7.4 to 25.3 ns at every corner, amplitude drift -0.004% at tt over the last 50 ns.
+     - ref_start: vbias error 20 ns after en +0.02% (tt), -0.74% (ss_cold, missed, pending), +0.10% (ss_hot), +0.31% (ff_cold). swing: settled vbias offset -0.14 to +0.13% at every corner (row vbias_end_settling, met). chain: wake 7.3 to 25.3 ns at every corner, amplitude drift -0.021% at tt over the last 50 ns.
    * - R2
      - The search ends at the largest c with N(c) >= 250, so comparing with c-1
        can keep the wrong band; code 0 is never counted; no clock still gives
@@ -66,7 +66,7 @@ the other blocks on their schematics.
      - At least 6% per band, step at most 1.2%, at least 2% above and below
        the hold frequency in every band at every corner.
      - tuning prints room per code and band step
-     - tuning: room above hold 2.68% and below 1.16% (least over codes, below missed), band step 0.940% at tt; 2.78%, 1.38% and 0.859% at ff_cold. Refused at ss_cold and ss_hot, where codes 12 to 15 towards 0.9 V do not sustain (pending).
+     - tuning: room above hold 2.68% and below 1.17% (least over codes, below missed), band step 0.941% at tt; 2.78%, 1.38% and 0.860% at ff_cold. Refused at ss_cold and ss_hot, where codes 12 to 15 towards 0.9 V do not sustain (pending).
    * - R6
      - A model with the varactor in parallel with the bank misses codes 0 and
        15 by more than 1.5%.
@@ -74,7 +74,7 @@ the other blocks on their schematics.
      - 1/w^2 = L_eff (C_d + code C_u + C1 C_s / (C1 + C_s)), fitted at codes 2,
        5, 11 and 13.
      - model unit test and agreement bench
-     - Unit test recovers a synthetic network within 0.2% at every code. agreement: 0.40% at tt and 0.33% at ff_cold at codes 0, 8 and 15; refused at ss_cold and ss_hot, where code 15 is dead (0.89% and 0.69% over the points that sustain).
+     - Unit test recovers a synthetic network within 0.2% at every code. agreement: 0.40% at tt and 0.34% at ff_cold at codes 0, 8 and 15; refused at ss_cold and ss_hot, where code 15 is dead (0.90% and 0.69% over the points that sustain).
    * - R7
      - With T2's centre tap at VSS nothing sets the core current.
      - serious
@@ -95,7 +95,7 @@ the other blocks on their schematics.
      - Headroom rule and divider toggle margin at ss_cold, ss_hot and ff
        1.08 V 85 C.
      - operating-point bench and divider sweep at those corners
-     - divider: 33.92 at 13.4 GHz at tt, no division at ss_cold and ss_hot, 31.9974 at ff_cold; at 1.15 f_max 31.9993 (tt) and 32.0009 (ff_cold), no division at the slow corners. The latch clock switches keep 11.7, 6.5, -79.5 and 113.5 mV above Vdsat (row headroom_latch). Still open, pending.
+     - divider: 33.91 at 13.4 GHz at tt, no division at ss_cold and ss_hot, 31.9974 at ff_cold; at 1.15 f_max 31.9994 (tt) and 32.0010 (ff_cold), no division at the slow corners. The latch clock switches keep 11.7, 6.5, -79.5 and 113.5 mV above Vdsat (row headroom_latch). Still open, pending.
    * - R10
      - The drain reaches about 2 V at ff_cold while the gate swings in
        antiphase.
@@ -117,7 +117,7 @@ the other blocks on their schematics.
      - Flow times div_clk at 2.5 ns; analog power summed again to 12.1 mW;
        chain CPU time measured at tt.
      - chain CPU time at tt; the flow script
-     - chain: at most 7.4 CPU-minutes a corner, against 20; .ci/run took 51 minutes on 8 cores against 60 (section 7, G6). The flow runs in CI (logic_flow).
+     - chain: at most 11.1 CPU-minutes a corner, against 20; .ci/run took 64 minutes on 8 cores against 60, on a machine about 35% slower than that of the CI run of commit c654f10, where it took 51 (section 7, G6). The flow runs in CI (logic_flow).
 
 2. Second review
 ================
@@ -142,7 +142,7 @@ of the project's own configuration.
      - Divider bench of buffer and whole divide-by-32 at 13.4 GHz (1.15 times
        the highest tank frequency) with 400 mVpp input, at every corner.
      - row divider_speed
-     - Ratio at 13.4 GHz 33.92 (tt), no division (ss_cold, ss_hot), 31.9974 (ff_cold). Still open and listed.
+     - Ratio at 13.4 GHz 33.91 (tt), no division (ss_cold, ss_hot), 31.9974 (ff_cold). Still open and listed.
    * - C2
      - With en low the buffer outputs rise to VDD and DC-coupled, tail-less
        clock devices would conduct fully; the converter and TSPC stages have
@@ -297,7 +297,7 @@ The T1 windings are 367.4 pH (drain halves) and 61.6 pH (gate halves), about
 
 The first landing was read again on the real bias path. The table gives each
 finding with its failing case, the fix taken and the run that covers it. The
-results name their run. Runs marked CI come from the CI run of commit c654f10 on a
+results name their run. Runs marked CI come from the CI run of commit 43bcea0 on a
 clean clone, with the core extracted from its layout. Runs marked
 exploration used copies of the benches on the schematic view and are not part
 of CI.
@@ -329,14 +329,14 @@ of CI.
        (section 3). The reference itself still falls at slow and cold.
      - swing prints the core current per case, tuning prints the replica's
        Vds margin
-     - CI, swing: the frozen wake error, not the reference, was most of the slow corners' loss (section 5). Band 0 at ss_cold now runs at 3.45 mA and 979 mVpp (1.54 mA and 355 mVpp before the change of section 5), but band 15 still does not start there (1.88 mA). Open, pending.
+     - CI, swing: the frozen wake error, not the reference, was most of the slow corners' loss (section 5). Band 0 at ss_cold now runs at 3.45 mA and 978 mVpp (1.54 mA and 355 mVpp before the change of section 5), but band 15 still does not start there (1.88 mA). Open, pending.
    * - F3
      - Wake was judged at band 8 alone.
      - serious
      - The swing bench wakes codes 0 and 15 at both Vctrl ends from en and
        the seeded noise, with no kick. Row wake_all_codes.
      - swing
-     - CI, swing and chain: band 8 wakes in 11.9 ns (tt), 25.3 ns (ss_cold), 24.2 ns (ss_hot) and 7.4 ns (ff_cold), so the wake row is met. Band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
+     - CI, swing and chain: band 8 wakes in 11.9 ns (tt), 25.3 ns (ss_cold), 24.2 ns (ss_hot) and 7.3 ns (ff_cold), so the wake row is met. Band 15 does not start from the noise at ss_cold, so wake_all_codes is missed there. Open, pending.
    * - F4
      - Leaf schematics were typed out from SPICE device lists.
      - serious
@@ -360,7 +360,7 @@ of CI.
      - Rows judged on the real path. Band unit and varactor resized (section
        3).
      - tuning
-     - CI, tuning on the extracted core: band step 0.940% (tt) and 0.859% (ff_cold), room above 2.68% and 2.78%, room below 1.16% and 1.38% (missed). ss_cold and ss_hot refused by dead points.
+     - CI, tuning on the extracted core: band step 0.941% (tt) and 0.860% (ff_cold), room above 2.68% and 2.78%, room below 1.17% and 1.38% (missed). ss_cold and ss_hot refused by dead points.
    * - F7
      - vbias drifted off the reference while the core oscillated, and the row
        read a quarter of it.
@@ -369,7 +369,7 @@ of CI.
        30 tank periods, and the row judges that current times the filter
        resistor.
      - swing (vbias_settled_offset_pct)
-     - The filter moved to the replica feed's gate (section 5), and the row now judges the gate current times the output resistance of the gate bias, which the swing bench finds from two operating points. CI, swing: +0.07% at ss_cold; the other corners are in the README's table. Closed where met.
+     - The filter moved to the replica feed's gate (section 5), and the row now judges the gate current times the output resistance of the gate bias, which the swing bench finds from two operating points. CI, swing: +0.13% at ss_cold; the other corners are in the README's table. Closed where met.
    * - F8
      - Figures did not say which bias fed the bench.
      - minor
@@ -381,7 +381,7 @@ of CI.
      - serious
      - Fit at 0.3 V, the measured hold voltage and 0.9 V; agreement checks all three at codes 0, 8 and 15; the unit test checks the hold point.
      - agreement
-     - Error at the hold voltage 0.40% (code 0) at tt, 0.31% at ff_cold, 0.89% and 0.69% at ss_cold and ss_hot over the points that sustain. Fixed where the row is measured.
+     - Error at the hold voltage 0.40% (code 0) at tt, 0.31% at ff_cold, 0.90% and 0.69% at ss_cold and ss_hot over the points that sustain. Fixed where the row is measured.
    * - F10
      - CI time grows past 30 minutes with the real-path benches.
      - serious
@@ -389,7 +389,7 @@ of CI.
        points read 3 to 4.5 ns, every bench prints its CPU time, and the
        README keeps a budget per bench.
      - the CI log
-     - The CI run of commit 87ff32b took about 115 minutes on 8 cores, with the chain at 48 to 53 CPU-minutes a corner. In the CI run of commit c654f10 the chain takes 6.7 to 7.4 minutes a corner and .ci/run 51 minutes, with every bench inside its budget, on a machine that ran the unchanged chain deck about twice as fast as that of the CI run of commit 6e6d469 (section 7, G6). Met in that run.
+     - The CI run of commit 87ff32b took about 115 minutes on 8 cores, with the chain at 48 to 53 CPU-minutes a corner. In the CI run of commit c654f10 the chain took 6.7 to 7.4 minutes a corner and .ci/run 51 minutes, on a machine that ran the unchanged chain deck about twice as fast as that of the CI run of commit 6e6d469. In the CI run of commit 43bcea0 the chain took 9.7 to 11.1 minutes a corner and .ci/run 64 minutes, on a machine about 35% slower than that of c654f10 (section 7, G6).
    * - F11
      - divider_speed paired the fast corner's frequency with the slow
        corner's devices.
@@ -397,7 +397,7 @@ of CI.
      - Row divider_margin at 1.15 times the corner's own highest tank
        frequency, found in the same bench. divider_speed stays.
      - divider
-     - Two more latch sizings met the headroom row but lost the division at tt's margin frequency and were not taken (lo10g design failures, 3.7). CI, chain: no steady divided clock at band 8 at ss_cold (335 mVpp) and ss_hot (437 mVpp). Open, pending.
+     - Two more latch sizings met the headroom row but lost the division at tt's margin frequency and were not taken (lo10g design failures, 3.7). CI, chain: no steady divided clock at band 8 at ss_cold (334 mVpp) and ss_hot (436 mVpp). Open, pending.
 
 5. Plan change: filter on the replica mirror gate
 =================================================
@@ -633,7 +633,7 @@ to G11, G14 and G15 change the bias, the buffer, the phase-noise estimate and
 the tuning plan, and are still open. The table gives the findings taken up
 with the CI and model changes, the test or run that covers each, and its
 result. Runs marked CI come from
-the CI run of commit c654f10 on a clean clone, with the core extracted from its
+the CI run of commit 43bcea0 on a clean clone, with the core extracted from its
 layout.
 
 .. list-table::
@@ -658,7 +658,7 @@ layout.
        code counts 0.
      - logic_bench directed cases dead_from_8_swing and dead_from_8_growth
        (first trial code dead); calibration rows at every corner
-     - CI: logic_bench 55 cases, 0 failures, and both dead-first-trial cases settle on band 7. calibration reads 0 counts at code 8 at ss_cold and ss_hot and settles on band 1 (contain margin 120.9 and 124.7 MHz), band 5 at tt and band 10 at ff_cold. Closed.
+     - CI: logic_bench 55 cases, 0 failures, and both dead-first-trial cases settle on band 7. calibration reads 0 counts at code 8 at ss_cold and ss_hot and settles on band 1 (contain margin 119.9 and 123.8 MHz), band 5 at tt and band 10 at ff_cold. Closed.
    * - G4
      - agreement_sustained repeated the locked agreement row at tt and
        ff_cold only, so that the model fault would be caught.
@@ -676,7 +676,7 @@ layout.
        and a dead swing case ends at 50 ns. The tuning windows, solver and
        time step were measured and kept (README, section 2).
      - the CI log's wall time and each bench's printed CPU time
-     - .ci/run took 51 minutes on a clean clone, against 86 in the CI run of commit 6e6d469 and about 115 before. The chain takes 6.7 to 7.4 CPU-minutes a corner and the divider 4.5 to 5.3 a run, against 15.3 to 17.4 and 8.3 to 10.2 with the same decks in the run of 6e6d469, so this run's machine was about twice as fast. Met in that run, with every bench inside its budget.
+     - .ci/run took 64 minutes on a clean clone, against 51 in the CI run of commit c654f10, 86 in that of commit 6e6d469 and about 115 before. The tuning bench took 12.3 to 13.8 CPU-minutes a run against 8.9 to 9.9 with the same deck in the run of c654f10, so this run's machine was about 35% slower. The power_top bench adds 13.7 CPU-minutes at tt and ended the spec stage 1.6 minutes after the swing run at ss_hot. Missed in this run by 4 minutes, open.
    * - G7
      - Figures without a real run, and documents that disagreed.
      - minor
@@ -684,7 +684,7 @@ layout.
        run. The model and logic rows now run in CI. Failure note 1.11 says
        that every CI bench uses the varactor's quasi-static model.
      - read at review
-     - The README, the datasheet, this review and the pending list quote the CI run of commit c654f10. Failure note 1.11 is rewritten. Closed at review.
+     - The README, the datasheet, this review and the pending list quote the CI run of commit 43bcea0. Failure note 1.11 is rewritten. Closed at review.
    * - G12
      - Cutting the chain alone could not bring CI within 60 minutes.
      - serious
@@ -692,7 +692,7 @@ layout.
        swing 80, model benches 40, the rest 40), shown against the CI run in
        the README.
      - the CI log
-     - CI: chain 29 core-minutes (budget 80), divider 45 (100), tuning 85 (100), swing 62 (80), agreement, calibration and phase_noise 27 (40). Met in the CI run of commit c654f10, on a machine about twice as fast as that of the run of 6e6d469 (G6).
+     - CI: chain 42 core-minutes (budget 80), divider 59 (100), tuning 117 (100), swing 83 (80), agreement, calibration and phase_noise 33 (40), power_top, ref_start and hold 19 (40). Tuning and swing are over their budgets on this run's slower machine (G6), with the decks that took 85 and 62 in the CI run of commit c654f10. Open.
    * - G13
      - The dead-band gate compared the model's swing at the buffer input with
        a need measured per side at the latch clock, and code 15's swing was
@@ -706,7 +706,7 @@ layout.
        orders, a tank that does not grow, a missing threshold) and of the
        logic bench's expected band (a dead code at c and at c+1, a dead code
        0); agreement at every corner
-     - CI: the unit tests pass. The model's swing error at the held-out points that sustain is at most 6.8% at tt and 5.5% at ff_cold, and 9.1% at ss_cold and 9.9% at ss_hot (code 8 at Vctrl 0.9 V). At ss_cold and ss_hot code 15 stays at 45 to 93 mVpp, where the model gives 0 to 57 mVpp, so both call it dead. Closed.
+     - CI: the unit tests pass. The model's swing error at the held-out points that sustain is at most 6.9% at tt and 5.5% at ff_cold, and 9.3% at ss_cold and 10.0% at ss_hot (code 8 at Vctrl 0.9 V). At ss_cold and ss_hot code 15 stays at 45 to 93 mVpp, where the model gives 0 to 57 mVpp, so both call it dead. Closed.
    * - H1
      - Tank frequencies read 0.5% low on gear at 2 ps hid a 22 MHz gap below
        9.6 GHz at ff_cold.
@@ -714,11 +714,11 @@ layout.
      - Trapezoidal read, lag removed; wider bank and switches, smaller C2,
        longer T1.
      - frequency, frequency_step, crossings
-     - CI: 44.4 MHz at ff_cold.
+     - CI: 43.7 MHz at ff_cold.
    * - H2
      - Power read only at band 8; the tail-less buffer pairs drew 15.26 mW
        at code 4, 10.38 GHz, tt.
      - serious
      - power_top row; mixer pair on a 100 ohm source resistor.
      - power_top at tt
-     - CI: pending.
+     - CI: power_top 14.63 mW at tt (code 4, 10.382 GHz); band 8 13.64 mW.

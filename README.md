@@ -63,9 +63,9 @@ blocks run on their schematics with the kit's devices. The specification's
 limits are in `signoff/lo10g.limits.toml`, and rows not yet met stand in
 `signoff/pending` with their reasons and best figures.
 
-The table lists every row with the figure that the CI run of commit c654f10
-printed at each corner, on a clean clone. The commits after it change only
-documents, plots, the plot script, the text of one row's description and of
+The table lists every row with the figure that the CI run of commit 43bcea0
+printed at each corner, on a clean clone. The commit after it changes only
+documents, plots, two comments of the power_top deck and the text of
 `signoff/pending`. The bench column names the run, and
 the view is the extracted core with schematic blocks around it. The model rows
 (M) come from the same run: the model is fitted to the extracted core's
@@ -74,38 +74,39 @@ at codes it was not fitted to.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|---|
-| frequency, coverage margin (MHz) | >= 0 | 337.0 | refused, 7 dead points (68.9 over the live codes) | refused, 6 dead points (34.5 over the live codes) | 44.4 | tuning | missed at ss_cold and ss_hot |
-| frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 336.1 to 338.1 | | | | tuning | met |
-| frequency_step, move of a band end at half the step (MHz) | <= 1 | 0.020 | 0.013 | 0.023 | 0.113 | tuning | met |
-| wake, band 8 (ns) | <= 150 | 11.9 | 25.3 | 24.2 | 7.4 | chain | met |
-| swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 553.6 | band 15 dead (code 0: 979 and 681) | band 15 at 0.9 V dead (96 mVpp at 0.3 V) | 811.4 | swing | missed |
-| wake_all_codes (ns) | <= 150 | 9.8 | band 15 dead | band 15 dead at 0.9 V (125.0 at 0.3 V) | 4.5 | swing | missed at ss_cold and ss_hot |
-| power (mW) | < 15 at tt | 14.22 | 6.97 | 9.42 | 19.94 | chain | met |
+| frequency, coverage margin (MHz) | >= 0 | 337.9 | refused, 7 dead points (71.1 over the live codes) | refused, 6 dead points (36.5 over the live codes) | 43.7 | tuning | missed at ss_cold and ss_hot |
+| frequency_mismatch, 5 samples at tt (MHz) | >= 0 | 337.1 to 339.0 | | | | tuning | met |
+| frequency_step, move of a band end at half the step (MHz) | <= 1 | 0.018 | 0.006 | 0.017 | 0.040 | tuning | met |
+| wake, band 8 (ns) | <= 150 | 11.9 | 25.3 | 24.2 | 7.3 | chain | met |
+| swing at the buffer input, least of 4 cases (mVpp) | >= 400 at ss_cold | 551.6 | band 15 dead (code 0: 978 and 680) | band 15 at 0.9 V dead (92.8 mVpp at 0.3 V, still rising at 150 ns) | 808.9 | swing | missed |
+| wake_all_codes (ns) | <= 150 | 9.8 | band 15 dead | band 15 dead at 0.9 V, not settled at 0.3 V | 4.3 | swing | missed at ss_cold and ss_hot |
+| power, band 8 at Vctrl 0.6 V (mW) | < 15 at tt | 13.64 | 6.70 | 9.03 | 19.09 | chain | met |
+| power_top, code 4 at Vctrl 0.3 V, 10.382 GHz (mW) | < 15 at tt | 14.63 | | | | power_top | met |
 | chain_typical, divide ratio | 31.84 to 32.16 at tt | 32.0000 | | | | chain | met |
-| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no steady divided clock (335 mVpp) | no steady divided clock (437 mVpp) | 32.0000 | chain | missed at ss_cold and ss_hot |
+| chain, divide ratio | 31.84 to 32.16 | 32.0000 | no steady divided clock (334 mVpp) | no steady divided clock (436 mVpp) | 32.0000 | chain | missed at ss_cold and ss_hot |
 | reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | reference_startup_mismatch, 10 samples | 0.95 to 1.05 | 1.000 in all | | | | ref_start | met |
 | hold_reference_startup, ramp ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | ref_start | met |
 | hold_voltage (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5921 | 0.6091 | ref_start | met |
 | hold_voltage_mismatch, 10 samples at tt (V) | 0.58 to 0.62 | 0.5883 to 0.6064 | | | | ref_start | met |
 | hold_isolation and hold_isolation_high, pin at 0.3 V and 0.9 V (V) | 0.58 to 0.62 | 0.6029 | 0.6003 | 0.5920 | 0.6091 | hold | met |
-| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.92 | no division | no division | 31.9974 | divider | missed at tt, ss_cold, ss_hot |
-| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9993 at 12.32 GHz | no division at 12.02 GHz | no division at 11.97 GHz | 32.0009 at 12.69 GHz | divider | missed at ss_cold, ss_hot |
-| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9939 to 34.36 (sample 4) | | | | divider | missed |
+| divider_speed, ratio at 13.4 GHz | 31.84 to 32.16 | 33.91 | no division | no division | 31.9974 | divider | missed at tt, ss_cold, ss_hot |
+| divider_margin, ratio at 1.15 f_max | 31.84 to 32.16 | 31.9994 at 12.33 GHz | no division at 12.02 GHz | no division at 11.97 GHz | 32.0010 at 12.69 GHz | divider | missed at ss_cold, ss_hot |
+| divider_margin_mismatch, 5 samples at tt | 31.84 to 32.16 | 31.9843 to 32.2843 (sample 4) | | | | divider | missed |
 | standby_current, buffer and divider (uA) | <= 10 | 0.266 | 0.004 | 0.890 | 0.253 | divider | met |
 | headroom_buffer (mV) | >= 50 | 466.4 | 535.4 | 489.4 | 437.4 | divider | met |
 | headroom_latch (mV) | >= 50 | 11.7 | 6.5 | -79.5 | 113.5 | divider | missed at tt, ss_cold, ss_hot |
 | headroom_ref (mV) | >= 50 | 254.1 | 165.3 | 97.5 | 266.1 | divider | met |
 | replica_headroom (mV) | >= 50 | 254.2 | 165.3 | 97.6 | 409.5 | tuning | met |
-| band_step (%) | <= 1.2 | 0.940 | refused | refused | 0.859 | tuning | refused at ss_cold and ss_hot |
+| band_step (%) | <= 1.2 | 0.941 | refused | refused | 0.860 | tuning | refused at ss_cold and ss_hot |
 | room_above_hold (%) | >= 2 | 2.68 | refused | refused | 2.78 | tuning | refused at ss_cold and ss_hot |
-| room_below_hold (%) | >= 2 | 1.16 | refused | refused | 1.38 | tuning | missed |
+| room_below_hold (%) | >= 2 | 1.17 | refused | refused | 1.38 | tuning | missed |
 | core_stress_vgs / core_stress_vgd / core_stress_vds (V) | <= 1.5 / 1.5 / 1.8 | 1.22 / 1.22 / 1.09 | 1.08 / 1.08 / 0.96 | 1.08 / 1.08 / 0.90 | 1.35 / 1.35 / 1.30 | swing | met |
 | vbias_wake_settling, 20 ns after en (%) | -0.5 to 0.5 | +0.02 | -0.74 | +0.10 | +0.31 | ref_start (schematic) | missed at ss_cold |
-| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -0.04 | +0.07 | +0.06 | -0.14 | swing | met |
+| vbias_end_settling, settled offset (%) | -0.5 to 0.5 | -0.14 | +0.13 | +0.07 | -0.12 | swing | met |
 | calibration_time (us) | <= 10 | 5.707 | 5.707 | 5.707 | 5.707 | calibration (M) | met |
-| calibration_band, contain margin (MHz) | >= 0 | 144.6 (band 5) | 120.9 (band 1) | 124.7 (band 1) | 148.9 (band 10) | calibration (M) | met |
-| agreement, worst of codes 0, 8, 15 (%) | <= 1.5 | 0.40 | refused, code 15 dead (0.89 over the rest) | refused, code 15 dead (0.69 over the rest) | 0.33 | agreement (M) | refused at ss_cold and ss_hot |
+| calibration_band, contain margin (MHz) | >= 0 | 143.6 (band 5) | 119.9 (band 1) | 123.8 (band 1) | 147.9 (band 10) | calibration (M) | met |
+| agreement, worst of codes 0, 8, 15 (%) | <= 1.5 | 0.40 | refused, code 15 dead (0.90 over the rest) | refused, code 15 dead (0.69 over the rest) | 0.34 | agreement (M) | refused at ss_cold and ss_hot |
 | logic_bench, failures of 55 cases | 0 | 0 | | | | logic_bench (M) | met |
 | logic_reset, unknown outputs | 0 | 0 | | | | logic_reset (M) | met |
 | logic_setup / logic_hold, slow and fast, 5% derate (ns) | >= 0 | +0.507 / +0.122 | | | | logic_flow | met |
@@ -118,20 +119,30 @@ edge at a code whose model growth rate is not positive or whose model swing at
 the buffer input is below 400 mVpp. At ss_cold and ss_hot that leaves codes 0
 to 7 at the hold voltage, so the first trial, code 8, counts 0 and the search
 settles on band 1. The agreement bench also prints the model's swing error at
-each held-out point that sustains: at most 6.8% at tt and 5.5% at ff_cold, and
-up to 9.1% at ss_cold and 9.9% at ss_hot (code 8, Vctrl 0.9 V).
+each held-out point that sustains: at most 6.9% at tt and 5.5% at ff_cold, and
+up to 9.3% at ss_cold and 10.0% at ss_hot (code 8, Vctrl 0.9 V).
 
 With mismatch the reference's 20 ns figure spreads over the ten samples at tt,
 because the filtered gate reaches vbias with a gain of about 4.5. Only the
 corner runs are judged by that row.
 
-The CI run of commit c654f10 ended in `SIGNOFF OPEN`, with exit code 0: every
+The CI run of commit 43bcea0 ended in `SIGNOFF OPEN`, with exit code 0: every
 failed item is in `signoff/pending` with its reason. The divider bench's chain
 runs as a circuit of its own (below), so in each mismatch sample its devices
 take other draws of the same seed than in the CI run of commit 87ff32b, where
-the five samples gave 31.9877 to 32.0021. Sample 4 at tt does not divide at
-its margin frequency (34.36). The latch's clock headroom, already pending, is
-the cause, so the miss is listed and the draws are kept.
+the five samples gave 31.9877 to 32.0021. Sample 4 at tt gives 32.2843 at its
+margin frequency, outside the row's 32.16. The latch's clock headroom, already
+pending, is the cause, so the miss is listed and the draws are kept.
+
+The power row reads the chain run at band 8 and Vctrl 0.6 V (9.84 GHz). The
+tank swing, and with it the current of the core, the buffer pairs and the
+divider, is largest at the top of the range, so the power_top bench runs the
+whole macro as the chain bench wires it, with Vctrl at 0.3 V, and
+binary-searches band_manual in the same run for the lowest code that runs at
+or below 10.4 GHz. It reads the power over eight div_clk periods once they
+agree within 0.1% with the eight before. In the CI run that is code 4 at
+10.382 GHz, 1.087 Vpp at the buffer input and 4.43 mA of core current, read
+from 114 ns after en, on the trapezoidal method at a 2 ps step limit.
 
 The tuning, agreement, calibration and phase-noise benches read each kicked
 point over 11 cycles from 3 ns on the trapezoidal method, at a 2 ps step
@@ -139,7 +150,7 @@ limit. That method adds no damping of its own, and its phase lag is the
 bilinear warping, so `lo10g/measure.py` takes the read frequency back through
 tan(w h / 2), with h the effective step of the read window. The tuning bench
 reads the two band ends again at 1 ps, and the larger move is the
-frequency_step row, at most 0.113 MHz (ff_cold) in the CI run. On the gear
+frequency_step row, at most 0.040 MHz (ff_cold) in the CI run. On the gear
 method at the same step every frequency read 0.48 to 0.57% low (design
 failures, 1.19). Other settings of a kicked point were measured on commit
 3f4140f, on the gear method: KLU gave the same frequency in the same time,
@@ -151,49 +162,50 @@ and swing checks from 30 ns read it before it settled (4.15).
 
 The tuning bench also ran at the crossings of fast transistors with fast
 passives at 85 C (`make crossings`, `crossings/crossings.toml`, outside CI),
-on the working tree that became commit c654f10. It gave a coverage margin of 63.0 MHz at
-1.08 V and 43.4 MHz at 1.32 V, no point without a sustained swing, and
-0.030 and 0.019 MHz of move at half the step (SIGNOFF PASS). The room below
+on the working tree that became commit 43bcea0. It gave a coverage margin of 62.3 MHz at
+1.08 V and 42.6 MHz at 1.32 V, no point without a sustained swing, and
+0.077 and 0.125 MHz of move at half the step (SIGNOFF PASS). The room below
 hold is 0.58% and 1.04% there, under the room_below_hold row's 2%, which is
 pending at the locked corners too.
 
 ### Simulation time
 
 The CPU time of each bench, one ngspice thread, as printed by the bench
-itself in the CI run of commit c654f10 on a clean clone, is listed below with
-the plan's budget in core-minutes for each CI run. `.ci/run` took 51 minutes
-of wall time on 8 cores, against the 60 minutes aimed at, and the sign-off's
-spec stage 43 of them.
+itself in the CI run of commit 43bcea0 on a clean clone, is listed below with
+the plan's budget in core-minutes for each CI run. `.ci/run` took 64 minutes
+of wall time on 8 cores, against the 60 minutes aimed at, the sign-off's spec
+stage 52 of them and its planted faults 11.
 
 | Bench | Blocks held | CPU per run (min) | Runs in CI | Core-minutes | Budget |
 |---|---|---|---|---|---|
-| tuning | whole analog path at rest, 48 kicked points and 2 at half the step | 8.9 to 9.9 | 4 corners and 5 samples | 85 | 100 |
-| divider | VCO with div32 for f_max, then buffer and divide-by-32 as a circuit apart | 4.5 to 5.3 | 4 corners and 5 samples | 45 | 100 |
-| chain | whole macro with lo_cal co-simulated, until read | 6.7 to 7.4 | 4 corners | 29 | 80, at most 20 a corner |
-| swing | whole analog path woken from en, 4 cases | 13.2 to 21.3 | 4 corners | 62 | 80 |
-| agreement | whole analog path at rest, 21 kicked points | 3.5 to 3.9 | 4 corners | 15 | 40 for these three |
-| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 2.5 to 2.8 | 4 corners | 11 |  |
+| tuning | whole analog path at rest, 48 kicked points and 2 at half the step | 12.3 to 13.8 | 4 corners and 5 samples | 117 | 100 |
+| divider | VCO with div32 for f_max, then buffer and divide-by-32 as a circuit apart | 5.8 to 7.1 | 4 corners and 5 samples | 59 | 100 |
+| chain | whole macro with lo_cal co-simulated, until read | 9.7 to 11.1 | 4 corners | 42 | 80, at most 20 a corner |
+| swing | whole analog path woken from en, 4 cases | 17.4 to 27.1 | 4 corners | 83 | 80 |
+| agreement | whole analog path at rest, 21 kicked points | 4.4 to 5.0 | 4 corners | 18 | 40 for these three |
+| calibration | 12 kicked points, 4 AC runs, a wake run, lo_cal in cocotb | 3.4 to 3.7 | 4 corners | 14 |  |
 | phase_noise | band 8 kicked, drain impedance, `.noise` | 0.2 to 0.3 | 4 corners | 1 |  |
-| ref_start, hold | bias_ref, bias_filter, vctrl_hold | 0.0 to 0.3 | 4 corners, 10 samples of ref_start | 4 | 40 for these and the rest |
-| logic_bench | lo_cal in cocotb and Icarus | 0.4 | once | 0.4 |  |
+| power_top | whole macro with lo_cal co-simulated, band search and settled read | 13.7 | tt | 14 | 40 for these and the rest |
+| ref_start, hold | bias_ref, bias_filter, vctrl_hold | 0.0 to 0.4 | 4 corners, 10 samples of ref_start | 5 |  |
+| logic_bench | lo_cal in cocotb and Icarus | 0.6 | once | 0.6 |  |
 | logic_reset, logic_flow, core_band | Icarus; stock OpenROAD flow; drawn core, AC | not printed | once; once; 4 corners |  |  |
-| planted faults | agreement at 4 corners, logic_bench, ref_start at 4 corners | not printed | stage of 8 minutes |  |  |
+| planted faults | agreement at 4 corners, logic_bench, ref_start at 4 corners | not printed | stage of 11 minutes |  |  |
 
-The benches that print their CPU time add up to 251 core-minutes, and the
-whole run used 270 core-minutes of user time.
+The benches that print their CPU time add up to 353 core-minutes, and the
+whole run used 380 core-minutes of user time.
 
-Every bench keeps to its budget in this run, and the wall time to the 60
-minutes. Most of that comes from the machine: the chain and divider decks,
-unchanged since the CI run of commit 6e6d469 (the core's bank, C2 and T1
-have changed since), took 6.7 to 7.4 and 4.5 to 5.3
-CPU-minutes a run here against 15.3 to 17.4 and 8.3 to 10.2 there, about
-twice as fast, and the tuning bench took 8.9 to 9.9 against 15.2 to 22.0. On
-the machine of that run the tuning bench would stand near its budget, and the
-swing bench (21.3 minutes at ss_hot, where band 15 at 0.3 V now oscillates
-until 125 ns) near its own. The CPU time of a run also moves by 10 to 20% with
-the load of the machine: in the CI run of commit f9220a2, which shared the
-machine with other runs for part of its time, the chain's tt run took 20.4
-minutes and the divider 106 core-minutes in all.
+The tuning and swing benches are over their budgets in this run, and the run
+over the 60 minutes. Their decks and settings are those of the CI run of
+commit c654f10, where they took 85 and 62 core-minutes and the whole run 51
+minutes, and the tuning bench took 12.3 to 13.8 CPU-minutes a run here
+against 8.9 to 9.9 there, so this run's machine was about 35% slower. The
+buffer change of commit 43bcea0 touches neither bench beyond the buffer's
+load on the tank. power_top ran from 38 to 52 minutes into the spec stage and
+ended it, 1.6 minutes after the swing run at ss_hot (27.1 minutes). The CPU
+time of a run moves by 10 to 20% with the load of the machine too: in the CI
+run of commit f9220a2, which shared the machine with other runs for part of
+its time, the chain's tt run took 20.4 minutes and the divider 106
+core-minutes in all.
 
 Three benches were made cheaper, and each was shown old against new at tt.
 The old figures come from `signoff sim` runs of the unchanged benches of
