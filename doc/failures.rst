@@ -367,9 +367,10 @@ and view that showed them.
    swing at the top of the range.
 
    The first attempt put both pairs on a shared 50 ohm source resistor, with
-   10.8 kohm under the bias diode so that the rest current held. The buffer
-   alone, driven by a sine, then drew 0.29 mA less at 1.09 Vpp and the same
-   divider drive at 400 mVpp, but the bias diode's node rose by about 0.2 V
+   21 um of rppd (about 10.8 kohm) under the bias diode so that the rest
+   current held. The buffer alone, driven by a sine with 20.7 um under the
+   diode, drew 0.32 mA less at 1.09 Vpp and gave 0.3% less divider drive at
+   400 mVpp, but the bias diode's node rose by about 0.2 V
    and took it from the bias_ref output mirror: headroom_ref fell from 254.1
    to 122.1 mV at tt (divider bench, schematic). The slow corners, where the
    row reads 165.3 and 97.5 mV, were not run, and the attempt was not taken.
@@ -377,8 +378,9 @@ and view that showed them.
    The mixer pair, which drives only the 30 fF mixer load, now sits on a
    100 ohm common source resistor (RSM) with its gates on the same bias as
    the divider pair, and its loads are raised from 345 to 553 ohm. Driven by
-   a sine, it draws 0.56 mA at rest and 0.76 mA at 1.09 Vpp, where it drew
-   0.92 and 1.23 mA, and gives 17% less LO swing at 0.83 Vpp. The divider
+   a sine, it draws 0.56 mA at rest and 0.76 mA at 1.09 Vpp. Before, the
+   buffer's total less the unchanged divider pair's share left 0.92 and
+   1.23 mA for it. It gives 17% less LO swing at 0.83 Vpp. The divider
    pair is unchanged (divider bench at tt: 33.913 at 13.4 GHz, 31.9994 at
    the margin frequency). power_top at tt reads 14.628 mW at code 4
    (10.382 GHz).
@@ -502,6 +504,13 @@ and view that showed them.
    14 nA instead of 53 nA, and -0.4 nA at Vctrl 0.9 V. The gate current is a
    DC average of nanoamps under milliamps of carrier current, which the
    looser tolerance does not resolve. The swing bench keeps reltol 1e-4.
+
+4.17 First power_top run stopped on its own measures
+   The first run of the power_top deck at tt read no figure. The deck took
+   half the supply from v(vdd), which it did not save, and read 20 tank
+   cycles in a 2 ns window, where 20 cycles at 10 GHz end on the window's
+   edge, so the last rise fell outside it. The deck now saves v(vdd) and
+   reads 16 cycles in 2.2 ns windows.
 
 5. Model and logic
 ==================

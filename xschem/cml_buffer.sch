@@ -35,8 +35,7 @@ T {CW_lo_p, CW_lo_n: route to the mixer pins} 2200 60 0 0 0.2 0.2 {}
 T {RSM: 100 ohm common source of the
 mixer pair, 56 mV at rest; the
 rectified current lifts it, so the
-pair draws 0.76 mA at full swing,
-not 1.23 mA} 2440 60 0 0 0.2 0.2 {}
+pair draws 0.76 mA at 1.09 Vpp} 2440 60 0 0 0.2 0.2 {}
 
 N 2000 -560 2080 -560 {}
 N 2000 -520 2080 -520 {}
